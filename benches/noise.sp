@@ -1,0 +1,65 @@
+cacfol noise bench
+* ----------------------------------------------------------------------------
+* noise.sp    track-mode noise at vhold and SNR estimate
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Track network
+* ----------------------------------------------------------------------------
+
+vdd    vdd  0    {vdd}
+iref   vdd  iref 50u
+vss    vss  0    0
+
+vsrc   src  0    dc 0 ac 1
+rsrc   src  vin  50
+
+xbias  vdd vss iref vbn vcn vcm                 cacfol_bias
+xfvf   vdd vss vin vout x x vbn vcn             cacfol_fvf
+xsw    vout vhold gate vss                      cacfol_switch
+xhold  vhold vss                                cacfol_hold_cap
+xquant vhold vss cap_cmim w=8.2u l=8.2u
+
+* the boosted gate has no DC path in track, so a bench source holds it at k (vdd + vout)
+bgate  gate 0    v = 0.93 * (v(vdd) + v(vout))
+
+* ----------------------------------------------------------------------------
+* Hold capacitance and temperature for the kT/C comparison
+* ----------------------------------------------------------------------------
+
+iprobe 0    cprobe dc 0 ac 1
+xhold2 cprobe vss                               cacfol_hold_cap
+xquant2 cprobe vss cap_cmim w=8.2u l=8.2u
+rprobe cprobe 0  1g
+btemp  tc   0    v = temper
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+.control
+op
+let level = v(vcm)
+let celsius = v(tc)
+alter vsrc dc = $&level
+
+* signal gain at the test frequency
+ac lin 1 36.875e6 36.875e6
+let gain = mag(v(vhold))[0]
+let chold = 1 / (2 * pi * 36.875e6 * mag(v(cprobe))[0])
+
+* the integral holds the switch's kT/C, so it is never added again
+noise v(vhold) vsrc dec 20 1e3 20e9
+setplot noise2
+let vn = onoise_total
+let signal = gain * 0.1 / sqrt(2)
+let snr = 20 * log10(signal / vn)
+let vn_uv = 1e6 * vn
+let ktc_uv = 1e6 * sqrt(1.380649e-23 * (celsius + 273.15) / chold)
+
+echo "snr_est_db = $&snr"
+echo "vn_uv = $&vn_uv"
+echo "ktc_uv = $&ktc_uv"
+echo "signal_gain = $&gain"
+.endc
+.end

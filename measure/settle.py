@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# settle.py    held-value error after input steps during hold
+# ----------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from measure.cli import MeasureError, Parser, clock_threshold, number_list, run
+from measure.held import read_held
+from measure.waveform import read_wrdata
+from measure.worst import worst
+
+
+def step_errors(time, vhold, phi_t, steps, threshold, before):
+    edges, held = read_held(time, vhold, phi_t, threshold, before)
+    reads = edges - before
+    sizes = []
+    errors = []
+
+    for number, step in enumerate(steps):
+        following = steps[number + 1] if number + 1 < len(steps) else np.inf
+        if not time[0] < step < time[-1]:
+            raise MeasureError(f"step at {step:g} s lies outside the record")
+        if np.interp(step, time, phi_t) >= threshold:
+            raise MeasureError(f"step at {step:g} s falls in a track phase")
+
+        # levels around the step
+        earlier = np.nonzero(reads < step)[0]
+        if earlier.size == 0:
+            raise MeasureError(f"no held sample before the step at {step:g} s")
+        first_edge = np.searchsorted(edges, step, side="right")
+        last = np.searchsorted(reads, following, side="left") - 1
+        if last - first_edge < 3:
+            raise MeasureError(f"fewer than three track phases after the step at {step:g} s")
+        previous = held[earlier[-1]]
+        first = held[first_edge + 1]
+        settled = held[last]
+
+        size = settled - previous
+        if abs(size) < 0.02:
+            raise MeasureError(f"step at {step:g} s measures only {size * 1e3:.1f} mV")
+        if sizes and np.sign(size) == np.sign(sizes[-1]):
+            raise MeasureError(f"step at {step:g} s has the sign of the step before it")
+        sizes.append(size)
+        errors.append(abs(first - settled) / abs(size) * 100)
+
+    return np.array(sizes), np.array(errors)
+
+
+def measure(arguments):
+    parser = Parser(prog="measure.settle")
+    parser.add_argument("--steps", type=number_list, required=True)
+    parser.add_argument("--before", type=float, default=0.5e-9)
+    parser.add_argument("--threshold", type=float)
+    parser.add_argument("file")
+    options = parser.parse_args(arguments)
+    if np.any(np.diff(options.steps) <= 0):
+        raise MeasureError("--steps must be in increasing order")
+    threshold = clock_threshold(options.threshold)
+
+    time, vhold, phi_t = read_wrdata(options.file)
+    sizes, errors = step_errors(time, vhold, phi_t, options.steps, threshold, options.before)
+    _, error_pct = worst(errors)
+
+    for step, size, error in zip(options.steps, sizes, errors):
+        print(f"step at {step:.4e} s  {size * 1e3:+8.2f} mV  error {error:.4f} %", file=sys.stderr)
+    return {"error_pct": error_pct}
+
+
+if __name__ == "__main__":
+    run("measure.settle", measure)

@@ -1,0 +1,243 @@
+# ----------------------------------------------------------------------------
+# make_cases.py    writes the measurement test cases beside it
+# ----------------------------------------------------------------------------
+
+# This script writes every *.dat file in tests/cases. The files are committed,
+# so rerun it only when a case changes: python3 tests/cases/make_cases.py
+
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+
+# ----------------------------------------------------------------------------
+# Clock and timing
+# ----------------------------------------------------------------------------
+
+PERIOD     = 12.5e-9
+RISE_START = 0.100e-9
+FALL_START = 6.100e-9
+EDGE       = 50e-12
+VDD        = 1.2
+SWITCH_ON  = RISE_START + EDGE / 2
+SWITCH_OFF = FALL_START + EDGE / 2
+
+
+HEADER = ["time", "v(vhold)", "time", "v(phi_t)"]
+
+
+def header_line(labels):
+    return "".join(f" {label:<15}" for label in labels) + "\n"
+
+
+def row_line(values):
+    return "".join(f"{value: .8e} " for value in values) + "\n"
+
+
+def write(name, time, first, second, header=None):
+    with open(HERE / name, "w") as handle:
+        if header:
+            handle.write(header_line(header))
+        for row in zip(time, first, time, second):
+            handle.write(row_line(row))
+
+
+def clock_level(offset):
+    rise = np.clip((offset - RISE_START) / EDGE, 0, 1)
+    fall = np.clip((offset - FALL_START) / EDGE, 0, 1)
+    return VDD * (rise - fall)
+
+
+def period_offsets(rng, track_points, hold_points):
+    fixed = [RISE_START, RISE_START + EDGE, FALL_START, FALL_START + EDGE]
+    track = rng.uniform(RISE_START + 2 * EDGE, FALL_START - EDGE, track_points)
+    hold = rng.uniform(FALL_START + 4 * EDGE, PERIOD - 4 * EDGE, hold_points)
+    return np.sort(np.concatenate([fixed, track, hold]))
+
+
+# ----------------------------------------------------------------------------
+# Held sine with harmonics and spurs
+# ----------------------------------------------------------------------------
+
+def sfdr_case(name, samples, cycles, amplitude, gain, offset, spurs, periods, rng,
+              header=True):
+    warmup = 4
+    frequency = cycles / samples / PERIOD
+    phase = rng.uniform(0, 2 * np.pi, len(spurs))
+
+    def held(period):
+        if period < warmup:
+            return 0.0
+        angle = 2 * np.pi * frequency * (period * PERIOD + SWITCH_OFF)
+        value = np.sin(angle)
+        for (kind, place, level), spur_phase in zip(spurs, phase):
+            size = 10 ** (level / 20)
+            if kind == "harmonic":
+                value += size * np.sin(place * angle + spur_phase)
+            else:
+                value += size * np.sin(2 * np.pi * place * period / samples + spur_phase)
+        return offset + gain * amplitude * value
+
+    def track(moment):
+        return offset + gain * amplitude * np.sin(2 * np.pi * frequency * moment)
+
+    time, vhold, phi_t = [0.0], [0.0], [0.0]
+    for period in range(periods):
+        base = period * PERIOD
+        for offset_in_period in period_offsets(rng, 4, 1):
+            moment = base + offset_in_period
+            if offset_in_period <= RISE_START:
+                value = held(period - 1) if period > 0 else 0.0
+            elif offset_in_period <= FALL_START:
+                value = track(moment)
+            else:
+                value = held(period)
+            time.append(moment)
+            vhold.append(value)
+            phi_t.append(clock_level(offset_in_period))
+    write(name, time, vhold, phi_t, HEADER if header else None)
+
+
+# ----------------------------------------------------------------------------
+# First-order track response to a multi-tone source
+# ----------------------------------------------------------------------------
+
+TONES  = np.array([20, 60, 100, 160, 200, 260, 300, 360, 400, 500]) * 1e6
+POLE   = 320e6
+SPOILT = 15e-9
+
+
+def trackbw_case(name, stop, rng):
+    steps = rng.uniform(30e-12, 90e-12, int(stop / 30e-12))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= stop]
+    phase = rng.uniform(0, 2 * np.pi, TONES.size)
+    response = 1 / (1 + 1j * TONES / POLE)
+
+    vsrc = np.full(time.size, 0.60)
+    vhold = np.full(time.size, 0.58)
+    for tone, start, transfer in zip(TONES, phase, response):
+        vsrc += 0.01 * np.sin(2 * np.pi * tone * time + start)
+        vhold += 0.01 * abs(transfer) * np.sin(2 * np.pi * tone * time + start + np.angle(transfer))
+
+    # The start of the record is spoilt so that a window taken from the
+    # wrong end of the file gives a wrong gain.
+    vhold[time < SPOILT] = 0.58
+    write(name, time, vsrc, vhold)
+
+
+# ----------------------------------------------------------------------------
+# Exponential settling after steps during hold
+# ----------------------------------------------------------------------------
+
+STEP_IN_PERIOD = 9e-9
+TRACK_TIME     = SWITCH_OFF - SWITCH_ON
+
+
+def settle_case(name, levels, step_periods, errors_pct, periods, rng, header=False):
+    step_times = [period * PERIOD + STEP_IN_PERIOD for period in step_periods]
+    taus = [TRACK_TIME / np.log(100 / error) for error in errors_pct]
+
+    def target(moment):
+        index = np.searchsorted(step_times, moment, side="right")
+        return levels[index], taus[index - 1] if index else 1e-9
+
+    time, vhold, phi_t = [0.0], [levels[0]], [0.0]
+    value = levels[0]
+    for period in range(periods):
+        base = period * PERIOD
+        start = value
+        level, tau = target(base + SWITCH_ON)
+        for offset_in_period in period_offsets(rng, 4, 2):
+            if SWITCH_ON < offset_in_period < SWITCH_OFF:
+                point = level + (start - level) * np.exp(-(offset_in_period - SWITCH_ON) / tau)
+            elif offset_in_period >= SWITCH_OFF:
+                point = level + (start - level) * np.exp(-TRACK_TIME / tau)
+            else:
+                point = start
+            time.append(base + offset_in_period)
+            vhold.append(point)
+            phi_t.append(clock_level(offset_in_period))
+        value = vhold[-1]
+    write(name, time, vhold, phi_t, HEADER if header else None)
+
+
+# ----------------------------------------------------------------------------
+# Clock edges and broken records
+# ----------------------------------------------------------------------------
+
+def edges_case(name):
+    # 10 ns period, 1 ns ramps starting at 1 ns and falling from 4 ns, with
+    # one point landing exactly on the mid-supply level of the third edge
+    time = [0.0]
+    for period in range(4):
+        base = period * 10e-9
+        ramp = [0.0, 0.2, 0.7, 1.0] if period != 2 else [0.0, 0.5, 1.0]
+        time += [base + 1e-9 + fraction * 1e-9 for fraction in ramp]
+        time += [base + 4e-9 + fraction * 1e-9 for fraction in (0.0, 0.4, 1.0)]
+        time += [base + 8e-9]
+    time = np.array(time)
+    offset = np.mod(time, 10e-9)
+    phi_t = VDD * (np.clip(offset - 1e-9, 0, 1e-9) - np.clip(offset - 4e-9, 0, 1e-9)) / 1e-9
+    write(name, time, np.zeros(time.size), phi_t)
+
+
+def broken_cases():
+    time = np.arange(30) * 0.5e-9
+    vhold = 0.55 + 0.01 * np.sin(2 * np.pi * 80e6 * time)
+    phi_t = VDD * (np.mod(time, PERIOD) < 6e-9)
+    write("clean.dat", time, vhold, phi_t)
+    lines = (HERE / "clean.dat").read_text().splitlines(keepends=True)
+
+    garbled = list(lines)
+    garbled[16] = garbled[16].replace("e-01", "e-0l", 1)
+    (HERE / "garbled.dat").write_text("".join(garbled))
+
+    mismatched = list(lines)
+    values = [float(field) for field in mismatched[11].split()]
+    values[2] += 1e-12
+    mismatched[11] = row_line(values)
+    (HERE / "mismatched.dat").write_text("".join(mismatched))
+
+    not_a_number = list(lines)
+    values = [float(field) for field in not_a_number[8].split()]
+    values[1] = float("nan")
+    not_a_number[8] = row_line(values)
+    (HERE / "nan.dat").write_text("".join(not_a_number))
+
+    (HERE / "header_only.dat").write_text(header_line(HEADER))
+    (HERE / "clean.dat").unlink()
+
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+
+def main():
+    rng = np.random.default_rng(20240)
+
+    sfdr_case("sfdr_tone.dat", 128, 59, 0.1, 0.95, 0.55,
+              [("harmonic", 2, -60.0), ("harmonic", 3, -70.0)], 137, rng)
+    sfdr_case("sfdr_spur.dat", 64, 29, 0.08, 1.02, 0.60,
+              [("harmonic", 2, -62.0), ("harmonic", 3, -70.0), ("bin", 17, -55.0)], 73, rng,
+              header=False)
+    sfdr_case("sfdr_short.dat", 128, 59, 0.1, 0.95, 0.55,
+              [("harmonic", 2, -60.0)], 40, rng)
+
+    trackbw_case("trackbw_lowpass.dat", 70e-9, rng)
+    trackbw_case("trackbw_short.dat", 30e-9, rng)
+
+    settle_case("settle_rise.dat", [0.45, 0.65, 0.45, 0.65, 0.45], [2, 10, 18, 26],
+                [0.30, 0.08, 0.21, 0.05], 34, rng)
+    settle_case("settle_fall.dat", [0.45, 0.65, 0.45, 0.65, 0.45], [2, 10, 18, 26],
+                [0.05, 0.21, 0.08, 0.30], 34, rng, header=True)
+    settle_case("settle_same_sign.dat", [0.35, 0.55, 0.75], [2, 8], [0.1, 0.1], 14, rng)
+    settle_case("settle_short.dat", [0.45, 0.65], [2], [0.1], 5, rng)
+
+    edges_case("edges.dat")
+    broken_cases()
+
+
+if __name__ == "__main__":
+    main()

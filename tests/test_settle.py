@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------------------
+# test_settle.py    known exponential settling after steps
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).resolve().parent / "cases"
+STEPS = "34e-9,134e-9,234e-9,334e-9"
+
+
+# Step errors are 0.30, 0.08, 0.21, 0.05 % in the first case and the reverse
+# in the second, so the worst sits on a rising step and then on a falling one.
+@pytest.mark.parametrize("case", ["settle_rise.dat", "settle_fall.dat"])
+def test_worst_step_error(run_measure, case):
+    result = run_measure("settle", "--steps", STEPS, case, folder=CASES)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["error_pct"] == pytest.approx(0.30, rel=1e-3)
+
+
+@pytest.mark.parametrize("case, steps, message", [
+    ("settle_same_sign.dat", "34e-9,109e-9", "sign"),
+    ("settle_rise.dat", "34e-9,59e-9,134e-9", "three track phases"),
+    ("settle_rise.dat", "34e-9,84e-9,134e-9", "measures only"),
+    ("settle_rise.dat", "28e-9,134e-9", "track phase"),
+    ("settle_rise.dat", "134e-9,34e-9", "increasing"),
+])
+def test_undecided_step_fails(run_measure, case, steps, message):
+    result = run_measure("settle", "--steps", steps, CASES / case)
+    assert result.returncode != 0
+    assert result.figures == {}
+    assert message in result.stderr
