@@ -1,0 +1,114 @@
+cacfol bwratio bench
+* ----------------------------------------------------------------------------
+* bwratio.sp    gate-body against source-tied buffer bandwidth
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Gate-body buffer
+* ----------------------------------------------------------------------------
+
+vdd      vdd  0     {vdd}
+vss      vss  0     0
+
+iref_gb  vdd  iref_gb 50u
+xbias_gb vdd vss iref_gb vbn_gb vcn_gb vcm_gb               cacfol_bias
+vsrc_gb  src_gb 0   dc 0 ac 1
+rsrc_gb  src_gb vin_gb 50
+xfvf_gb  vdd vss vin_gb vout_gb x_gb x_gb vbn_gb vcn_gb     cacfol_fvf
+xsw_gb   vout_gb vhold_gb gate_gb vss                       cacfol_switch
+xhold_gb vhold_gb vss                                       cacfol_hold_cap
+xq_gb    vhold_gb vss cap_cmim w=8.2u l=8.2u
+bgate_gb gate_gb 0  v = 0.93 * (v(vdd) + v(vout_gb))
+
+* ----------------------------------------------------------------------------
+* Source-tied buffer, same bias, load and input level
+* ----------------------------------------------------------------------------
+
+iref_st  vdd  iref_st 50u
+xbias_st vdd vss iref_st vbn_st vcn_st vcm_st               cacfol_bias
+vsrc_st  src_st 0   dc 0 ac 1
+rsrc_st  src_st vin_st 50
+xfvf_st  vdd vss vin_st vout_st x_st x_st vbn_st vcn_st     cacfol_fvf_source_tied
+xsw_st   vout_st vhold_st gate_st vss                       cacfol_switch
+xhold_st vhold_st vss                                       cacfol_hold_cap
+xq_st    vhold_st vss cap_cmim w=8.2u l=8.2u
+bgate_st gate_st 0  v = 0.93 * (v(vdd) + v(vout_st))
+
+* ----------------------------------------------------------------------------
+* Source-tied buffer at the output level of the gate-body one
+* ----------------------------------------------------------------------------
+
+* for information only, because the row compares equal input levels
+iref_so  vdd  iref_so 50u
+xbias_so vdd vss iref_so vbn_so vcn_so vcm_so               cacfol_bias
+vsrc_so  src_so 0   dc 0 ac 1
+rsrc_so  src_so vin_so 50
+xfvf_so  vdd vss vin_so vout_so x_so x_so vbn_so vcn_so     cacfol_fvf_source_tied
+xsw_so   vout_so vhold_so gate_so vss                       cacfol_switch
+xhold_so vhold_so vss                                       cacfol_hold_cap
+xq_so    vhold_so vss cap_cmim w=8.2u l=8.2u
+bgate_so gate_so 0  v = 0.93 * (v(vdd) + v(vout_so))
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+.control
+op
+let level = v(vcm_gb)
+alter vsrc_gb dc = $&level
+alter vsrc_st dc = $&level
+alter vsrc_so dc = $&level
+
+op
+let shifted = v(vcm_gb) - (v(vout_so) - v(vout_gb))
+alter vsrc_so dc = $&shifted
+
+op
+let vsd2_gb = v(vdd) - v(vout_gb)
+let vsd2_st = v(vdd) - v(vout_st)
+let vsd2_so = v(vdd) - v(vout_so)
+echo "vsd2_gb_v = $&vsd2_gb"
+echo "vsd2_st_v = $&vsd2_st"
+echo "vsd2_so_v = $&vsd2_so"
+let gmb_over_gm = @n.xfvf_gb.xm1.nsg13_lv_pmos[gmb] / @n.xfvf_gb.xm1.nsg13_lv_pmos[gm]
+let ib_gb_ua = 1e6 * @n.xfvf_gb.xm1.nsg13_lv_pmos[ids]
+let ib_st_ua = 1e6 * @n.xfvf_st.xm1.nsg13_lv_pmos[ids]
+echo "gmb_over_gm = $&gmb_over_gm"
+echo "ib_gb_ua = $&ib_gb_ua"
+echo "ib_st_ua = $&ib_st_ua"
+
+ac dec 100 1e6 1e11
+let gain_gb = mag(v(vhold_gb))
+let gain_st = mag(v(vhold_st))
+let gain_so = mag(v(vhold_so))
+let edge_so = gain_so[0] / sqrt(2)
+let edge_gb = gain_gb[0] / sqrt(2)
+let edge_st = gain_st[0] / sqrt(2)
+let peak_gb_db = 20 * log10(vecmax(gain_gb) / gain_gb[0])
+let peak_st_db = 20 * log10(vecmax(gain_st) / gain_st[0])
+
+* a failed meas keeps its old value, so each starts from a value that flags it
+let bw_gb = -1
+let bw_st = -1
+let bw_so = -1
+meas ac bw_gb when gain_gb = edge_gb fall = last
+meas ac bw_st when gain_st = edge_st fall = last
+meas ac bw_so when gain_so = edge_so fall = last
+if bw_gb < 0 or bw_st < 0 or bw_so < 0
+  echo "Error: -3 dB edge of a buffer not found"
+  quit 1
+end
+
+let ratio = bw_gb / bw_st
+let bw_gb_mhz = bw_gb / 1e6
+let bw_st_mhz = bw_st / 1e6
+let ratio_same_vout = bw_gb / bw_so
+echo "ratio = $&ratio"
+echo "bw_gb_mhz = $&bw_gb_mhz"
+echo "bw_st_mhz = $&bw_st_mhz"
+echo "ratio_same_vout = $&ratio_same_vout"
+echo "peak_gb_db = $&peak_gb_db"
+echo "peak_st_db = $&peak_st_db"
+.endc
+.end

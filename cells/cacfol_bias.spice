@@ -1,0 +1,36 @@
+* ----------------------------------------------------------------------------
+* cacfol_bias.spice    sink mirror bias and input level replica
+* ----------------------------------------------------------------------------
+
+.subckt cacfol_bias vdd vss iref vbn vcn vcm
+
+* reference stack
+* One unit of the buffer's sink, at its inversion coefficient
+xmcr   iref   vcn   rtail  vss  sg13_lv_nmos w=20u    l=0.5u ng=4
+xmbr   rtail  vbn   vss    vss  sg13_lv_nmos w=20u    l=0.5u ng=4
+
+* vbn drive
+* vbn and iref are separate pins, so a follower closes the reference loop in
+* place of the usual gate-drain tie. Md draws 2 uA from it.
+xmf    vdd    iref  vbn    vss  sg13_lv_nmos w=10u    l=0.5u ng=1
+xmd    vbn    vbn   vss    vss  sg13_lv_nmos w=1u     l=0.5u ng=1
+
+* cascode gate
+* Mcn runs in strong inversion at 2.7 uA and puts the sink's lower device about
+* 0.08 V (ss_cold) to 0.2 V (ff_hot) above vss.
+xmnp   pbias  vbn   vss    vss  sg13_lv_nmos w=1u     l=0.5u ng=1
+xmpd   pbias  pbias vdd    vdd  sg13_lv_pmos w=4u     l=0.5u ng=1
+xmps   vcn    pbias vdd    vdd  sg13_lv_pmos w=4u     l=0.5u ng=1
+xmcn   vcn    vcn   vss    vss  sg13_lv_nmos w=0.9u   l=4u   ng=1
+
+* input level replica
+* One finger of M1 at its current density with gate and well tied, so
+* vcm = vdd - Vtop - VSG1. Vtop is 12.5 uA in an rppd resistor, about 0.27 V
+* at ff and 0.32 V at ss, where the static distortion of the buffer is lowest.
+* The replica sink is cascoded so that its current tracks iref at every corner.
+xrtop  vdd    vtop  vss    rppd w=0.5u l=46.4u
+xmr    vcm    vcm   vtop   vcm  sg13_lv_pmos w=5.77u  l=0.5u ng=1
+xmcv   vcm    vcn   vtail  vss  sg13_lv_nmos w=5u     l=0.5u ng=1
+xmbv   vtail  vbn   vss    vss  sg13_lv_nmos w=5u     l=0.5u ng=1
+
+.ends cacfol_bias
