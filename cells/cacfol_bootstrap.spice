@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* cacfol_bootstrap.spice    clock-boosted bootstrap for the sampling switch
+* cacfol_bootstrap.spice    clock-boosted gate drive for the sampling switch
 * ----------------------------------------------------------------------------
 
 .subckt cacfol_bootstrap vdd vss vin_sw gate phi_t phi_tb phi_h phi_hb
@@ -8,54 +8,82 @@
 * Boost capacitor
 * ----------------------------------------------------------------------------
 
-* Top plate on the floating node to keep the bottom-plate parasitic off it
-xcb1 top bot cap_cmim w=20.4e-6 l=20.4e-6
-xcb2 top bot cap_cmim w=20.4e-6 l=20.4e-6
-xcb3 top bot cap_cmim w=20.4e-6 l=20.4e-6
-xcb4 top bot cap_cmim w=20.4e-6 l=20.4e-6
+* Top plate on the floating node, bottom plate on the driven one
+xcb1 top bot cap_cmim w=20.4e-6 l=20.4e-6           $ 0.63 pF unit, 2.5 pF total
+xcb2 top bot cap_cmim w=20.4e-6 l=20.4e-6           $ 0.63 pF unit
+xcb3 top bot cap_cmim w=20.4e-6 l=20.4e-6           $ 0.63 pF unit
+xcb4 top bot cap_cmim w=20.4e-6 l=20.4e-6           $ 0.63 pF unit
 
 * ----------------------------------------------------------------------------
-* Hold: charge the capacitor to vdd
+* Hold phase charge
 * ----------------------------------------------------------------------------
 
 * Charge switch gate boost
-xcba boost  phi_h  cap_cmim w=8e-6 l=8e-6
-xcbb boostb phi_t  cap_cmim w=8e-6 l=8e-6
-xmba vdd boostb boost  vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmbb vdd boost  boostb vss sg13_lv_nmos w=1u l=0.13u ng=1
+xcba  boost  phi_h  cap_cmim w=8e-6 l=8e-6          $ lifts boost near 2 vdd
+xcbb  boostb phi_t  cap_cmim w=8e-6 l=8e-6          $ mirror of xcba
+xmba  vdd boostb boost  vss sg13_lv_nmos w=1u l=0.13u ng=1   $ resets boost to vdd, small load
+xmbb  vdd boost  boostb vss sg13_lv_nmos w=1u l=0.13u ng=1   $ mirror of xmba
 
-xmchg vdd boost top vss sg13_lv_nmos w=5u l=0.13u ng=1
-xmbot bot phi_h vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+xmchg vdd boost top vss sg13_lv_nmos w=5u l=0.13u ng=1   $ recharges 2.5 pF well inside 6 ns
+xmbot bot phi_h vss vss sg13_lv_nmos w=20u l=0.13u ng=4  $ bottom plate falls ahead of the gate
 
 * ----------------------------------------------------------------------------
-* Track: capacitor between vin_sw and the gate
+* Track start sequencing
 * ----------------------------------------------------------------------------
 
-xmin   vin_sw gate bot  vss sg13_lv_nmos w=10u l=0.13u ng=2
-xmkin  vin_sw phi_t bot vss sg13_lv_nmos w=4u l=0.13u ng=1
-xmtop  gate   gtop top  top sg13_lv_pmos w=10u l=0.13u ng=2
-xmkick gtop   phi_t bot vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmfollow gtop gate bot  vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmoff  gtop   phi_hb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* Delayed track phase
+xmtd1n tbn phi_tb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum, sets the delay
+xmtd1p tbn phi_tb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ minimum, sets the delay
+xmtd2n tbd tbn    vss vss sg13_lv_nmos w=3u   l=0.13u ng=1   $ drives the clamp gate
+xmtd2p tbd tbn    vdd vdd sg13_lv_pmos w=6u   l=0.13u ng=1   $ drives the clamp gate
+
+* Bottom plate clamp
+* phi_t and tbd are both high for about three inverter delays after phi_t
+* rises. The clamp holds the bottom plate at vss while the gate charges from
+* the top plate, so the plate does not dip below vss and the top-plate
+* devices stay inside their voltage limits.
+xmclt bot    phi_t vclamp vss sg13_lv_nmos w=20u l=0.13u ng=4   $ sinks the gate charging current
+xmclb vclamp tbd   vss    vss sg13_lv_nmos w=20u l=0.13u ng=4   $ series partner of xmclt
+
+* Track enable
+* enable is low from the end of the clamp window until phi_t falls. The
+* input PMOS is then off before phi_h pulls the bottom plate down, so the
+* input is never shorted to vss.
+xmenna enable phi_t enmid vss sg13_lv_nmos w=4u l=0.13u ng=1   $ series NAND pull-down
+xmennb enmid  tbn   vss   vss sg13_lv_nmos w=4u l=0.13u ng=1   $ series NAND pull-down
+xmenpa enable phi_t vdd   vdd sg13_lv_pmos w=3u l=0.13u ng=1   $ drives 48 um of PMOS gate
+xmenpb enable tbn   vdd   vdd sg13_lv_pmos w=3u l=0.13u ng=1   $ drives 48 um of PMOS gate
+
+* ----------------------------------------------------------------------------
+* Track phase path
+* ----------------------------------------------------------------------------
+
+* The input PMOS has its well on vin_sw, so it has no body effect and its
+* junctions stay reverse biased while the bottom plate sits at vss in hold.
+xmpin    bot    enable vin_sw vin_sw sg13_lv_pmos w=40u l=0.13u ng=8   $ 0.4 kohm at ss_cold and 0.63 V
+xmkin    vin_sw phi_t  bot    vss    sg13_lv_nmos w=4u  l=0.13u ng=1   $ helps xmpin at low levels
+xmtop    gate   gtop   top    top    sg13_lv_pmos w=20u l=0.13u ng=4   $ gate tracks the top plate as bot falls
+xmkick   gtop   phi_t  vclamp vss    sg13_lv_nmos w=6u  l=0.13u ng=2   $ turns xmtop on inside the clamp window
+xmfollow gtop   gate   bot    vss    sg13_lv_nmos w=2u  l=0.13u ng=1   $ holds xmtop on, small load on gate
+xmoff    gtop   phi_hb vdd    vdd    sg13_lv_pmos w=2u  l=0.13u ng=1   $ holds xmtop off in hold
 
 * ----------------------------------------------------------------------------
 * Gate pull-down
 * ----------------------------------------------------------------------------
 
-* The upper device takes the boosted gate voltage, and mid is held at vdd in
-* track so that neither device sees more than vdd across it.
-xmcas gate vdd   mid vss sg13_lv_nmos w=20u l=0.13u ng=4
-xmdn  mid  late  vss vss sg13_lv_nmos w=20u l=0.13u ng=4
-xmup  mid  phi_tb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xmlaten late phi_hb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmlatep late phi_hb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* mid sits at vdd in track, so the cascode sees at most the gate voltage
+* less vdd. xmdn is kept smaller than xmbot, so on the phi_h edge the bottom
+* plate leads and has already pulled the gate down before mid falls.
+xmcas gate vdd    mid vss sg13_lv_nmos w=40u l=0.13u ng=8   $ second half of the gate fall
+xmdn  mid  phi_h  vss vss sg13_lv_nmos w=16u l=0.13u ng=4   $ slower than xmcas, keeps mid up
+xmup  mid  enable vdd vdd sg13_lv_pmos w=8u  l=0.13u ng=2   $ holds mid at vdd in track
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 
-xcw_gate gate vss cparasitic c=20f
-xcw_top  top  vss cparasitic c=10f
-xcw_bot  bot  vss cparasitic c=10f
+xcw_gate gate vss cparasitic c=20f                  $ gate line along the 100 um switch
+xcw_top  top  vss cparasitic c=10f                  $ top plate strap
+xcw_bot  bot  vss cparasitic c=10f                  $ bottom plate strap
 
 .ends cacfol_bootstrap

@@ -8,64 +8,56 @@
 * Input buffer
 * ----------------------------------------------------------------------------
 
-xmin1n clkb clk  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmin1p clkb clk  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xmin2n clkd clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmin2p clkd clkb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xmin1n clkb clk  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ small load on the 50 ohm clock
+xmin1p clkb clk  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ small load on the 50 ohm clock
+xmin2n clkd clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ drives one NOR input
+xmin2p clkd clkb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ drives one NOR input
 
 * ----------------------------------------------------------------------------
 * Cross-coupled NOR pair
 * ----------------------------------------------------------------------------
 
-* Each NOR takes the other side's buffered output, so the non-overlap
-* includes the output buffers and their loads.
-xmnta nt clkb  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmntb nt phi_h vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmpta pt1 clkb vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xmptb nt phi_h pt1 vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+* Each NOR takes the other phase from the output, so the non-overlap covers
+* the buffers and their loads.
+xmnta nt  clkb  vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ NOR pull-down
+xmntb nt  phi_h vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ NOR pull-down
+xmpta pt1 clkb  vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ series pair, 4x for balance
+xmptb nt  phi_h pt1 vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ series pair, 4x for balance
 
-xmnha nh clkd  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmnhb nh phi_t vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmpha ph1 clkd vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xmphb nh phi_t ph1 vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-
-* ----------------------------------------------------------------------------
-* Track phase chain
-* ----------------------------------------------------------------------------
-
-xmt1n t1 nt vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmt1p t1 nt vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xmt2n t2 t1 vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xmt2p t2 t1 vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xmt3n t3 t2 vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
-xmt3p t3 t2 vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1
-xmt4n phi_t t3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xmt4p phi_t t3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xmt5n phi_tb phi_t vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmt5p phi_tb phi_t vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xmnha nh  clkd  vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ NOR pull-down
+xmnhb nh  phi_t vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ NOR pull-down
+xmpha ph1 clkd  vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ series pair, 4x for balance
+xmphb nh  phi_t ph1 vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ series pair, 4x for balance
 
 * ----------------------------------------------------------------------------
-* Hold phase chain
+* Track phase buffers
 * ----------------------------------------------------------------------------
 
-xmh1n h1 nh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmh1p h1 nh vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xmh2n h2 h1 vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xmh2p h2 h1 vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xmh3n h3 h2 vss vss sg13_lv_nmos w=3u   l=0.13u ng=1
-xmh3p h3 h2 vdd vdd sg13_lv_pmos w=6u   l=0.13u ng=1
-xmh4n phi_h h3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
-xmh4p phi_h h3 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
-xmh5n phi_hb phi_h vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-xmh5p phi_hb phi_h vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xmt1n t1     nt    vss vss sg13_lv_nmos w=2u  l=0.13u ng=1   $ fan-out 4 from the NOR
+xmt1p t1     nt    vdd vdd sg13_lv_pmos w=4u  l=0.13u ng=1   $ fan-out 4 from the NOR
+xmt2n phi_t  t1    vss vss sg13_lv_nmos w=8u  l=0.13u ng=2   $ about 0.15 pF of gates and boost cap
+xmt2p phi_t  t1    vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4   $ about 0.15 pF of gates and boost cap
+xmt3n phi_tb phi_t vss vss sg13_lv_nmos w=2u  l=0.13u ng=1   $ light load, one inverter input
+xmt3p phi_tb phi_t vdd vdd sg13_lv_pmos w=4u  l=0.13u ng=1   $ light load, one inverter input
+
+* ----------------------------------------------------------------------------
+* Hold phase buffers
+* ----------------------------------------------------------------------------
+
+xmh1n h1     nh    vss vss sg13_lv_nmos w=3u  l=0.13u ng=1   $ fan-out 4 from the NOR
+xmh1p h1     nh    vdd vdd sg13_lv_pmos w=6u  l=0.13u ng=1   $ fan-out 4 from the NOR
+xmh2n phi_h  h1    vss vss sg13_lv_nmos w=10u l=0.13u ng=2   $ bottom plate and pull-down gates
+xmh2p phi_h  h1    vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4   $ bottom plate and pull-down gates
+xmh3n phi_hb phi_h vss vss sg13_lv_nmos w=3u  l=0.13u ng=1   $ falls after phi_h rises
+xmh3p phi_hb phi_h vdd vdd sg13_lv_pmos w=6u  l=0.13u ng=2   $ falls after phi_h rises
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 
-xcw_phi_t  phi_t  vss cparasitic c=20f
-xcw_phi_tb phi_tb vss cparasitic c=20f
-xcw_phi_h  phi_h  vss cparasitic c=20f
-xcw_phi_hb phi_hb vss cparasitic c=20f
+xcw_phi_t  phi_t  vss cparasitic c=20f              $ route to the core
+xcw_phi_tb phi_tb vss cparasitic c=20f              $ route to the core
+xcw_phi_h  phi_h  vss cparasitic c=20f              $ route to the core
+xcw_phi_hb phi_hb vss cparasitic c=20f              $ route to the core
 
 .ends cacfol_clockgen

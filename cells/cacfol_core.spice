@@ -18,6 +18,6 @@ xboot  vdd vss vout gate phi_t phi_tb phi_h phi_hb cacfol_bootstrap
 xhold  vhold vss                                  cacfol_hold_cap
 
 * estimated wire load, switch to hold capacitor
-cw_vhold vhold vss cparasitic c=20f
+xcw_vhold vhold vss cparasitic c=20f
 
 .ends cacfol_core

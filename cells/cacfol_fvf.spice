@@ -21,6 +21,13 @@ xmb   tail  vbn  vss   vss   sg13_lv_nmos w=260u l=0.5u  ng=52
 * M2's gate follows supply ripple.
 xcx   x     vdd  cap_cmim w=48u l=48u
 
+* sink gate bypass
+* x swings about 0.15 V at each track start and couples through the sink's
+* gate capacitance into vbn and vcn, whose bias drivers recover in tens of ns.
+* 1.35 pF on each holds the sink current through the kick.
+xcbn  vbn   vss  cap_cmim w=30u l=30u
+xcbc  vcn   vss  cap_cmim w=30u l=30u
+
 * estimated wire loads
 xcw_x     x     vss  cparasitic c=20f
 xcw_vout  vout  vss  cparasitic c=30f

@@ -4,10 +4,10 @@
 
 .subckt cacfol_hold_cap top vss
 
-* Four equal 0.5 pF units, top plate on the held node
-xc1 top vss cap_cmim w=18.2e-6 l=18.2e-6
-xc2 top vss cap_cmim w=18.2e-6 l=18.2e-6
-xc3 top vss cap_cmim w=18.2e-6 l=18.2e-6
-xc4 top vss cap_cmim w=18.2e-6 l=18.2e-6
+* Top plate on the held node
+xc1 top vss cap_cmim w=18.2e-6 l=18.2e-6            $ 0.5 pF unit, 2.0 pF total
+xc2 top vss cap_cmim w=18.2e-6 l=18.2e-6            $ 0.5 pF unit
+xc3 top vss cap_cmim w=18.2e-6 l=18.2e-6            $ 0.5 pF unit
+xc4 top vss cap_cmim w=18.2e-6 l=18.2e-6            $ 0.5 pF unit
 
 .ends cacfol_hold_cap

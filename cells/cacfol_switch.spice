@@ -4,9 +4,8 @@
 
 .subckt cacfol_switch d s g vss
 
-* Minimum length for the lowest Ron per unit of gate charge. 100 um keeps
-* Ron near 14 ohm at ss_cold with the bootstrapped gate. The body stays on
-* the substrate because the kit has no isolated NMOS in its Magic layers.
-xmsw d g s vss sg13_lv_nmos w=100u l=0.13u ng=20
+* The body stays on the substrate because the kit's Magic technology has no
+* isolated NMOS layers.
+xmsw d g s vss sg13_lv_nmos w=100u l=0.13u ng=20    $ Ron 14 ohm at ss_cold, Ron alpha 7 ohm/V
 
 .ends cacfol_switch
