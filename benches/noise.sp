@@ -40,26 +40,28 @@ btemp  tc   0    v = temper
 .control
 op
 let level = v(vcm)
-let celsius = v(tc)
 alter vsrc dc = $&level
+set celsius = "$&v(tc)"
 
-* signal gain at the test frequency
+* signal gain and hold capacitance at the test frequency
 ac lin 1 36.875e6 36.875e6
-let gain = mag(v(vhold))[0]
-let chold = 1 / (2 * pi * 36.875e6 * mag(v(cprobe))[0])
+let gain = mag(v(vhold))
+let chold = 1 / (2 * pi * 36.875e6 * mag(v(cprobe)))
+set gain = "$&gain"
+set chold = "$&chold"
 
 * the integral holds the switch's kT/C, so it is never added again
 noise v(vhold) vsrc dec 20 1e3 20e9
 setplot noise2
 let vn = onoise_total
-let signal = gain * 0.1 / sqrt(2)
+let signal = $gain * 0.1 / sqrt(2)
 let snr = 20 * log10(signal / vn)
 let vn_uv = 1e6 * vn
-let ktc_uv = 1e6 * sqrt(1.380649e-23 * (celsius + 273.15) / chold)
+let ktc_uv = 1e6 * sqrt(1.380649e-23 * ($celsius + 273.15) / $chold)
 
 echo "snr_est_db = $&snr"
 echo "vn_uv = $&vn_uv"
 echo "ktc_uv = $&ktc_uv"
-echo "signal_gain = $&gain"
+echo "signal_gain = $gain"
 .endc
 .end

@@ -14,11 +14,11 @@ cacfol power bench
 .param edge   = 50p
 .param fin    = 36.875e6
 
-vdd    vdd  0    {vdd}
+vdd    vdd  0    pwl(0 0 20n {vdd})
 vss    vss  0    0
 
 * the reference is drawn from vdd, so i(vdd) holds it
-iref   vdd  iref 50u
+iref   vdd  iref pwl(0 0 20n 50u)
 
 vclk   clks 0    pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 rclk   clks clk  50
@@ -38,14 +38,22 @@ xquant vhold vss cap_cmim w=8.2u l=8.2u
 * ----------------------------------------------------------------------------
 
 .control
-op
-let level = v(vcm)
+* the bootstrap leaves nodes with no DC path, so the whole circuit has no
+* reliable operating point, and the input level is read after a start-up run
+tran 10p 300n 0 10p
+meas tran level find v(vcm) at=299n
+meas tran level_early find v(vcm) at=249n
+let drift = abs(level - level_early)
+if drift > 0.5m
+  echo "error: vcm still moving by $&drift V at the end of start-up"
+  quit
+end
 alter @vsrc[sin] = [ $&level 0.1 36.875e6 ]
 
-* 8 periods to settle, then the mean over 16 periods
-tran 10p 300n 0 10p
-meas tran isupply avg i(vdd) from=100n to=300n
-meas tran vsupply avg v(vdd) from=100n to=300n
+* 24 periods to settle, then the mean over 16 periods
+tran 10p 500n 0 10p
+meas tran isupply avg i(vdd) from=300n to=500n
+meas tran vsupply avg v(vdd) from=300n to=500n
 
 * a source current of the wrong sign would read as negative power, so none is printed
 if isupply < 0

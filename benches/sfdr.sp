@@ -16,14 +16,14 @@ cacfol sfdr bench
 .param amp    = 0.1
 
 * the supply and reference ramp together so that the bootstrap sees its worst start
-vdd    vdd  0   dc {vdd} pwl(0 0 50n {vdd})
-iref   vdd  iref dc 50u  pwl(0 0 50n 50u)
+vdd    vdd  0    pwl(0 0 50n {vdd})
+iref   vdd  iref pwl(0 0 50n 50u)
 vss    vss  0   0
 
 vclk   clks 0   pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 rclk   clks clk 50
 
-* the sine's level is set to V(vcm) after the operating point
+* the sine is moved to the V(vcm) level after a start-up run
 vsrc   src  0   dc 0 sin(0 {amp} {fin})
 rsrc   src  vin 50
 
@@ -32,20 +32,123 @@ xdut   vdd vss vin vhold clk iref vcm cacfol
 * quantizer input
 xquant vhold vss cap_cmim w=8.2u l=8.2u
 
-.save v(vhold) v(xdut.phi_t) v(vin) v(vcm) i(vdd)
+.save v(vhold) v(xdut.phi_t) v(xdut.phi_tb) v(xdut.phi_h) v(xdut.phi_hb) v(vin) v(vcm) v(vdd) v(vss)
+.save v(xdut.xcore.vout) v(xdut.xcore.gate)
+.save v(xdut.xcore.xboot.boost) v(xdut.xcore.xboot.boostb) v(xdut.xcore.xboot.bot) v(xdut.xcore.xboot.enable) v(xdut.xcore.xboot.enmid) v(xdut.xcore.xboot.gtop) v(xdut.xcore.xboot.mid) v(xdut.xcore.xboot.tbd) v(xdut.xcore.xboot.tbn) v(xdut.xcore.xboot.top) v(xdut.xcore.xboot.vclamp)
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
 .control
-op
-let level = v(vcm)
+* the bootstrap leaves nodes with no DC path, so the whole circuit has no
+* reliable operating point, and the input level is read after a start-up run
+tran 10p 300n 0 10p
+meas tran level find v(vcm) at=299n
+meas tran level_early find v(vcm) at=249n
+let drift = abs(level - level_early)
+if drift > 0.5m
+  echo "error: vcm still moving by $&drift V at the end of start-up"
+  quit
+end
 alter @vsrc[sin] = [ $&level 0.1 36.875e6 ]
 echo "vcm_v = $&level"
 
-* 200 ns of start-up, then 128 clock periods
-tran 10p 1.8135u 0 10p
+* 400 ns of start-up, then 128 clock periods
+tran 10p 2.0135u 0 10p
 wrdata sfdr.dat v(vhold) v(xdut.phi_t)
+
+* ----------------------------------------------------------------------------
+* Bootstrap device voltages over the whole run, supply ramp included
+* ----------------------------------------------------------------------------
+
+set bp = xdut.xcore.xboot
+let b_vdd    = v(vdd)
+let b_vss    = v(vss)
+let b_vin_sw = v(xdut.xcore.vout)
+let b_gate   = v(xdut.xcore.gate)
+let b_phi_t  = v(xdut.phi_t)
+let b_phi_tb = v(xdut.phi_tb)
+let b_phi_h  = v(xdut.phi_h)
+let b_phi_hb = v(xdut.phi_hb)
+
+* one pair of lines for each device of cacfol_bootstrap, drain-source first
+let boot_vds = 0
+let boot_vgs = 0
+* xmchg
+let boot_vds = max(boot_vds, vecmax(abs(b_vdd - v({$bp}.top))))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.boost) - v({$bp}.top))), vecmax(abs(v({$bp}.boost) - b_vdd))))
+* xmba
+let boot_vds = max(boot_vds, vecmax(abs(b_vdd - v({$bp}.boost))))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.boostb) - v({$bp}.boost))), vecmax(abs(v({$bp}.boostb) - b_vdd))))
+* xmbb
+let boot_vds = max(boot_vds, vecmax(abs(b_vdd - v({$bp}.boostb))))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.boost) - v({$bp}.boostb))), vecmax(abs(v({$bp}.boost) - b_vdd))))
+* xmbot
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.bot) - b_vss)))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(b_phi_h - b_vss)), vecmax(abs(b_phi_h - v({$bp}.bot)))))
+* xmtd1n
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.tbn) - b_vss)))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(b_phi_tb - b_vss)), vecmax(abs(b_phi_tb - v({$bp}.tbn)))))
+* xmtd1p
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.tbn) - b_vdd)))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(b_phi_tb - b_vdd)), vecmax(abs(b_phi_tb - v({$bp}.tbn)))))
+* xmtd2n
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.tbd) - b_vss)))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.tbn) - b_vss)), vecmax(abs(v({$bp}.tbn) - v({$bp}.tbd)))))
+* xmtd2p
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.tbd) - b_vdd)))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.tbn) - b_vdd)), vecmax(abs(v({$bp}.tbn) - v({$bp}.tbd)))))
+* xmclt
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.bot) - v({$bp}.vclamp))))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(b_phi_t - v({$bp}.vclamp))), vecmax(abs(b_phi_t - v({$bp}.bot)))))
+* xmclb
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.vclamp) - b_vss)))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.tbd) - b_vss)), vecmax(abs(v({$bp}.tbd) - v({$bp}.vclamp)))))
+* xmenna
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.enable) - v({$bp}.enmid))))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(b_phi_t - v({$bp}.enmid))), vecmax(abs(b_phi_t - v({$bp}.enable)))))
+* xmennb
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.enmid) - b_vss)))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.tbn) - b_vss)), vecmax(abs(v({$bp}.tbn) - v({$bp}.enmid)))))
+* xmenpa
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.enable) - b_vdd)))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(b_phi_t - b_vdd)), vecmax(abs(b_phi_t - v({$bp}.enable)))))
+* xmenpb
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.enable) - b_vdd)))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.tbn) - b_vdd)), vecmax(abs(v({$bp}.tbn) - v({$bp}.enable)))))
+* xmpin
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.bot) - b_vin_sw)))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.enable) - b_vin_sw)), vecmax(abs(v({$bp}.enable) - v({$bp}.bot)))))
+* xmkin
+let boot_vds = max(boot_vds, vecmax(abs(b_vin_sw - v({$bp}.bot))))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(b_phi_t - v({$bp}.bot))), vecmax(abs(b_phi_t - b_vin_sw))))
+* xmtop
+let boot_vds = max(boot_vds, vecmax(abs(b_gate - v({$bp}.top))))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.gtop) - v({$bp}.top))), vecmax(abs(v({$bp}.gtop) - b_gate))))
+* xmkick
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.gtop) - v({$bp}.vclamp))))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(b_phi_t - v({$bp}.vclamp))), vecmax(abs(b_phi_t - v({$bp}.gtop)))))
+* xmfollow
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.gtop) - v({$bp}.bot))))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(b_gate - v({$bp}.bot))), vecmax(abs(b_gate - v({$bp}.gtop)))))
+* xmoff
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.gtop) - b_vdd)))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(b_phi_hb - b_vdd)), vecmax(abs(b_phi_hb - v({$bp}.gtop)))))
+* xmcas
+let boot_vds = max(boot_vds, vecmax(abs(b_gate - v({$bp}.mid))))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(b_vdd - v({$bp}.mid))), vecmax(abs(b_vdd - b_gate))))
+* xmdn
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.mid) - b_vss)))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(b_phi_h - b_vss)), vecmax(abs(b_phi_h - v({$bp}.mid)))))
+* xmup
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.mid) - b_vdd)))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.enable) - b_vdd)), vecmax(abs(v({$bp}.enable) - v({$bp}.mid)))))
+* every node must exist, or the figures below are not printed as numbers
+let boot_ok = vecmax(0*v({$bp}.boost) + 0*v({$bp}.boostb) + 0*v({$bp}.bot) + 0*v({$bp}.enable) + 0*v({$bp}.enmid) + 0*b_gate + 0*v({$bp}.gtop) + 0*v({$bp}.mid) + 0*b_phi_h + 0*b_phi_hb + 0*b_phi_t + 0*b_phi_tb + 0*v({$bp}.tbd) + 0*v({$bp}.tbn) + 0*v({$bp}.top) + 0*v({$bp}.vclamp) + 0*b_vdd + 0*b_vin_sw + 0*b_vss) + 1
+let boot_vds_max_v = boot_vds * boot_ok
+let boot_vgs_max_v = boot_vgs * boot_ok
+echo boot_vds_max_v = $&boot_vds_max_v
+echo boot_vgs_max_v = $&boot_vgs_max_v
 .endc
 .end

@@ -10,15 +10,30 @@ cacfol trackbw bench
 * Stimulus
 * ----------------------------------------------------------------------------
 
-vdd    vdd  0    {vdd}
-iref   vdd  iref 50u
+vdd    vdd  0    pwl(0 0 20n {vdd})
+iref   vdd  iref pwl(0 0 20n 50u)
 vss    vss  0    0
 
-* six clock periods charge the boost capacitor, then clk stays high in track
-vclk   clks 0    pwl(0 0 0.05n {vdd} 6.25n {vdd} 6.3n 0 12.5n 0 12.55n {vdd} 18.75n {vdd}
-+                    18.8n 0 25n 0 25.05n {vdd} 31.25n {vdd} 31.3n 0 37.5n 0 37.55n {vdd}
-+                    43.75n {vdd} 43.8n 0 50n 0 50.05n {vdd} 56.25n {vdd} 56.3n 0 62.5n 0
-+                    62.55n {vdd} 68.75n {vdd} 68.8n 0 75n 0 75.05n {vdd})
+* 24 clock periods start the bias and charge the boost capacitor, then clk
+* stays high in track
+vclk   clks 0    pwl(0 0 0.05n {vdd} 6.25n {vdd} 6.3n 0 12.5n 0 12.55n {vdd}
++                    18.75n {vdd} 18.8n 0 25n 0 25.05n {vdd} 31.25n {vdd} 31.3n 0
++                    37.5n 0 37.55n {vdd} 43.75n {vdd} 43.8n 0 50n 0 50.05n {vdd}
++                    56.25n {vdd} 56.3n 0 62.5n 0 62.55n {vdd} 68.75n {vdd} 68.8n 0
++                    75n 0 75.05n {vdd} 81.25n {vdd} 81.3n 0 87.5n 0 87.55n {vdd}
++                    93.75n {vdd} 93.8n 0 100n 0 100.05n {vdd} 106.25n {vdd} 106.3n 0
++                    112.5n 0 112.55n {vdd} 118.75n {vdd} 118.8n 0 125n 0 125.05n {vdd}
++                    131.25n {vdd} 131.3n 0 137.5n 0 137.55n {vdd} 143.75n {vdd}
++                    143.8n 0 150n 0 150.05n {vdd} 156.25n {vdd} 156.3n 0 162.5n 0
++                    162.55n {vdd} 168.75n {vdd} 168.8n 0 175n 0 175.05n {vdd}
++                    181.25n {vdd} 181.3n 0 187.5n 0 187.55n {vdd} 193.75n {vdd}
++                    193.8n 0 200n 0 200.05n {vdd} 206.25n {vdd} 206.3n 0 212.5n 0
++                    212.55n {vdd} 218.75n {vdd} 218.8n 0 225n 0 225.05n {vdd}
++                    231.25n {vdd} 231.3n 0 237.5n 0 237.55n {vdd} 243.75n {vdd}
++                    243.8n 0 250n 0 250.05n {vdd} 256.25n {vdd} 256.3n 0 262.5n 0
++                    262.55n {vdd} 268.75n {vdd} 268.8n 0 275n 0 275.05n {vdd}
++                    281.25n {vdd} 281.3n 0 287.5n 0 287.55n {vdd} 293.75n {vdd}
++                    293.8n 0 300n 0 300.05n {vdd})
 rclk   clks clk  50
 
 * 3 mV tones on 10 MHz multiples, so that 100 ns holds whole cycles of each
@@ -49,11 +64,19 @@ xquant vhold vss cap_cmim w=8.2u l=8.2u
 * ----------------------------------------------------------------------------
 
 .control
-op
-let level = v(vcm)
+* the bootstrap leaves nodes with no DC path, so the whole circuit has no
+* reliable operating point, and the input level is read after a start-up run
+tran 10p 300n 0 10p
+meas tran level find v(vcm) at=299n
+meas tran level_early find v(vcm) at=249n
+let drift = abs(level - level_early)
+if drift > 0.5m
+  echo "error: vcm still moving by $&drift V at the end of start-up"
+  quit
+end
 alter vlevel dc = $&level
 
-tran 10p 230n 0 10p
+tran 10p 430n 0 10p
 wrdata trackbw.dat v(src) v(vhold)
 .endc
 .end
