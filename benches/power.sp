@@ -40,9 +40,9 @@ xquant vhold vss cap_cmim w=8.2u l=8.2u
 .control
 * the bootstrap leaves nodes with no DC path, so the whole circuit has no
 * reliable operating point, and the input level is read after a start-up run
-tran 10p 300n 0 10p
-meas tran level find v(vcm) at=299n
-meas tran level_early find v(vcm) at=249n
+tran 10p 600n 0 10p
+meas tran level find v(vcm) at=599n
+meas tran level_early find v(vcm) at=549n
 let drift = abs(level - level_early)
 if drift > 0.5m
   echo "error: vcm still moving by $&drift V at the end of start-up"
@@ -50,10 +50,10 @@ if drift > 0.5m
 end
 alter @vsrc[sin] = [ $&level 0.1 36.875e6 ]
 
-* 24 periods to settle, then the mean over 16 periods
-tran 10p 500n 0 10p
-meas tran isupply avg i(vdd) from=300n to=500n
-meas tran vsupply avg v(vdd) from=300n to=500n
+* 48 periods to settle, then the mean over 16 periods
+tran 10p 800n 0 10p
+meas tran isupply avg i(vdd) from=600n to=800n
+meas tran vsupply avg v(vdd) from=600n to=800n
 
 * a source current of the wrong sign would read as negative power, so none is printed
 if isupply < 0

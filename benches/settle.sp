@@ -20,9 +20,9 @@ vss    vss  0    0
 vclk   clks 0    pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 rclk   clks clk  50
 
-* steps land 3.25 ns into hold, up at 434.5 ns and down at 534.5 ns
+* steps land 3.25 ns into hold, up at 734.5 ns and down at 834.5 ns
 vlevel lvl  0    dc 0
-vstep  src  lvl  pwl(0 -0.1 434.5n -0.1 434.6n 0.1 534.5n 0.1 534.6n -0.1)
+vstep  src  lvl  pwl(0 -0.1 734.5n -0.1 734.6n 0.1 834.5n 0.1 834.6n -0.1)
 rsrc   src  vin  50
 
 xdut   vdd vss vin vhold clk iref vcm cacfol
@@ -39,9 +39,9 @@ xquant vhold vss cap_cmim w=8.2u l=8.2u
 .control
 * the bootstrap leaves nodes with no DC path, so the whole circuit has no
 * reliable operating point, and the input level is read after a start-up run
-tran 10p 300n 0 10p
-meas tran level find v(vcm) at=299n
-meas tran level_early find v(vcm) at=249n
+tran 10p 600n 0 10p
+meas tran level find v(vcm) at=599n
+meas tran level_early find v(vcm) at=549n
 let drift = abs(level - level_early)
 if drift > 0.5m
   echo "error: vcm still moving by $&drift V at the end of start-up"
@@ -50,7 +50,7 @@ end
 alter vlevel dc = $&level
 echo "vcm_v = $&level"
 
-tran 10p 638.5n 0 10p
+tran 10p 938.5n 0 10p
 wrdata settle.dat v(vhold) v(xdut.phi_t)
 .endc
 .end

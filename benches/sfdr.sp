@@ -43,9 +43,9 @@ xquant vhold vss cap_cmim w=8.2u l=8.2u
 .control
 * the bootstrap leaves nodes with no DC path, so the whole circuit has no
 * reliable operating point, and the input level is read after a start-up run
-tran 10p 300n 0 10p
-meas tran level find v(vcm) at=299n
-meas tran level_early find v(vcm) at=249n
+tran 10p 600n 0 10p
+meas tran level find v(vcm) at=599n
+meas tran level_early find v(vcm) at=549n
 let drift = abs(level - level_early)
 if drift > 0.5m
   echo "error: vcm still moving by $&drift V at the end of start-up"
@@ -54,8 +54,8 @@ end
 alter @vsrc[sin] = [ $&level 0.1 36.875e6 ]
 echo "vcm_v = $&level"
 
-* 400 ns of start-up, then 128 clock periods
-tran 10p 2.0135u 0 10p
+* 600 ns of start-up, then 128 clock periods
+tran 10p 2.2135u 0 10p
 wrdata sfdr.dat v(vhold) v(xdut.phi_t)
 
 * ----------------------------------------------------------------------------

@@ -41,7 +41,8 @@ let iin_na = 1e9 * (v(src) - v(vin)) / 50
 let vcm_v = v(vcm)
 let vtop = v(vdd) - v(vout)
 let vsg1 = v(vout) - v(vin)
-let vds_sink = v(x)
+let vds_sink = v(xfvf.d1)
+let shift = v(x) - v(xfvf.d1)
 let vds_sink_lower = v(xfvf.tail)
 let supply_ua = -1e6 * i(vdd)
 let power_mw = -1e3 * i(vdd) * v(vdd)
@@ -54,6 +55,7 @@ echo "gmb_over_gm = $&gmb_over_gm"
 echo "junction_pct = $&junction_pct"
 echo "iin_na = $&iin_na"
 echo "x_v = $&vds_sink"
+echo "shift_v = $&shift"
 echo "sink_tail_v = $&vds_sink_lower"
 echo "supply_ua = $&supply_ua"
 echo "power_mw = $&power_mw"
@@ -74,13 +76,13 @@ let static_gain = 2 * h1 / 0.1
 
 * sample 48 is the bottom of the swing, sample 16 the top
 let vsg2_bottom = v(vdd)[48] - v(x)[48]
-let vsd1_bottom = v(vout)[48] - v(x)[48]
+let vsd1_bottom = v(vout)[48] - v(xfvf.d1)[48]
 let vsd2_bottom = v(vdd)[48] - v(vout)[48]
-let x_bottom = v(x)[48]
+let x_bottom = v(xfvf.d1)[48]
 let vsg2_top = v(vdd)[16] - v(x)[16]
-let vsd1_top = v(vout)[16] - v(x)[16]
+let vsd1_top = v(vout)[16] - v(xfvf.d1)[16]
 let vsd2_top = v(vdd)[16] - v(vout)[16]
-let x_top = v(x)[16]
+let x_top = v(xfvf.d1)[16]
 
 echo "vsg2_bottom_v = $&vsg2_bottom"
 echo "vsd1_bottom_v = $&vsd1_bottom"

@@ -24,12 +24,12 @@ xmps   vcn    pbias vdd    vdd  sg13_lv_pmos w=4u     l=0.5u ng=1
 xmcn   vcn    vcn   vss    vss  sg13_lv_nmos w=0.9u   l=4u   ng=1
 
 * input level replica
-* One finger of M1 at its current density with gate and well tied, so
-* vcm = vdd - Vtop - VSG1. Vtop is 12.5 uA in an rppd resistor, about 0.27 V
-* at ff and 0.32 V at ss, where the static distortion of the buffer is lowest.
+* Two fingers of M1 at its current density with gate and well tied, so
+* vcm = vdd - Vtop - VSG1. Vtop is 12.5 uA in an rppd resistor, about 0.38 V
+* at ff and 0.45 V at ss, which follows the larger VSD,sat of M2 at ss.
 * The replica sink is cascoded so that its current tracks iref at every corner.
-xrtop  vdd    vtop  vss    rppd w=0.5u l=46.4u
-xmr    vcm    vcm   vtop   vcm  sg13_lv_pmos w=5.77u  l=0.5u ng=1
+xrtop  vdd    vtop  vss    rppd w=0.5u l=66u
+xmr    vcm    vcm   vtop   vcm  sg13_lv_pmos w=11.54u l=0.5u ng=2
 xmcv   vcm    vcn   vtail  vss  sg13_lv_nmos w=5u     l=0.5u ng=1
 xmbv   vtail  vbn   vss    vss  sg13_lv_nmos w=5u     l=0.5u ng=1
 

@@ -1,35 +1,52 @@
 * ----------------------------------------------------------------------------
-* cacfol_fvf.spice    gate-body driven flipped voltage follower
+* cacfol_fvf.spice    gate-body driven level-shifted flipped voltage follower
 * ----------------------------------------------------------------------------
 
 .subckt cacfol_fvf vdd vss vin vout x g2 vbn vcn
 
-* follower and shunt device
-* M1 has its own n-well on vin, so the loop sees gm + gmb. Its 0.5 um channel
-* keeps gds1 near 1.5 % of G, which sets the static linearity of the buffer.
-xm1   x     vin  vout  vin   sg13_lv_pmos w=300u l=0.5u  ng=52
-* 0.25 um halves the corner spread of VSG2 against 0.13 um, Vov2 near 0.2 V
-xm2   vout  g2   vdd   vdd   sg13_lv_pmos w=36u  l=0.25u ng=10
+* ----------------------------------------------------------------------------
+* Follower and shunt device
+* ----------------------------------------------------------------------------
 
-* cascoded sink
-* 13 units of the bias reference, inversion coefficient near 2 for 0.2 V compliance
-xmc   x     vcn  tail  vss   sg13_lv_nmos w=260u l=0.5u  ng=52
-xmb   tail  vbn  vss   vss   sg13_lv_nmos w=260u l=0.5u  ng=52
+* M1 has its own n-well on vin, so the loop sees gm + gmb
+xm1   d1    vin  vout  vin   sg13_lv_pmos w=600u  l=0.5u  ng=104  $ G near 11 mS at 650 uA, weak inversion
+xm2   vout  g2   vdd   vdd   sg13_lv_pmos w=36u   l=0.13u ng=10   $ VSD,sat 0.23 V, small gate for the shifter pole
 
-* compensation
-* 3.5 pF for 66 deg at ff_cold, where gm2/G is largest. Returned to vdd so that
-* M2's gate follows supply ripple.
-xcx   x     vdd  cap_cmim w=48u l=48u
+* ----------------------------------------------------------------------------
+* Level shifter
+* ----------------------------------------------------------------------------
 
-* sink gate bypass
-* x swings about 0.15 V at each track start and couples through the sink's
-* gate capacitance into vbn and vcn, whose bias drivers recover in tens of ns.
-* 1.35 pF on each holds the sink current through the kick.
+* x sits above d1 by Ils * Rls, so M1 keeps its drain-source voltage while M2
+* keeps Vtop. Ils is copied from a replica of M2 loaded by Rrep, so the shift
+* is about 0.37 V(g2) and shrinks at 1.08 V, where the sink needs the room.
+xmrep rep   rep  vdd   vdd   sg13_lv_pmos w=1.1u  l=0.13u ng=1    $ M2 at its current density
+xrrep rep   vss  vss   rppd  w=0.5u l=57u                          $ 29 kohm, about 20 uA
+xcrep rep   vdd  cap_cmim w=26u l=26u                              $ filters the replica noise
+xmls  x     rep  vdd   vdd   sg13_lv_pmos w=7.7u  l=0.13u ng=7    $ 7 x replica, about 140 uA
+xrls  x     d1   vss   rppd  w=2u   l=12u                          $ 1.5 kohm, pole with M2 gate near 1 GHz
+
+* ----------------------------------------------------------------------------
+* Cascoded sink
+* ----------------------------------------------------------------------------
+
+* 15 units of the bias reference carry Ib and the shifter current
+xmc   d1    vcn  tail  vss   sg13_lv_nmos w=300u  l=0.5u  ng=60
+xmb   tail  vbn  vss   vss   sg13_lv_nmos w=300u  l=0.5u  ng=60
+
+* ----------------------------------------------------------------------------
+* Compensation and bypass
+* ----------------------------------------------------------------------------
+
+* Cx sits on d1, where M1 integrates. Returned to vdd so that M2's gate follows
+* supply ripple.
+xcx   d1    vdd  cap_cmim w=40u l=40u                              $ 2.4 pF
+* x swings at each track start and couples through the sink's gate
+* capacitance into vbn and vcn, whose drivers recover in tens of ns
 xcbn  vbn   vss  cap_cmim w=30u l=30u
 xcbc  vcn   vss  cap_cmim w=30u l=30u
 
 * estimated wire loads
-xcw_x     x     vss  cparasitic c=20f
+xcw_x     d1    vss  cparasitic c=20f
 xcw_vout  vout  vss  cparasitic c=30f
 
 .ends cacfol_fvf

@@ -4,14 +4,26 @@ Cacfol buffer and bias
 1 Design
 --------
 
-The buffer is a flipped voltage follower. M1 is an sg13_lv_pmos in its own
-n-well with gate and well on vin, source on vout and drain on x, so the loop
-sees G = gm1 + gmb1. M2 shunts vout to vdd with its gate on g2, which
-cacfol_core joins to x. A cascoded NMOS sink of 13 units of the bias reference
-sets Ib, and Cx on x compensates the loop. The bias block mirrors the 50 uA
-reference into vbn and vcn, and sets the input level vcm with a replica of one
-finger of M1 (gate and well tied) under a kit rppd resistor, so that
-vcm = vdd - Vtop - VSG1 and the output sits at vdd - Vtop at every corner.
+The buffer is a level-shifted flipped voltage follower. M1 is an sg13_lv_pmos
+in its own n-well with gate and well on vin, source on vout and drain on d1,
+so the loop sees G = gm1 + gmb1. M2 shunts vout to vdd with its gate on g2,
+which cacfol_core joins to x. A level shifter holds x above d1 by
+Ils x Rls, and a cascoded NMOS sink of 15 units of the bias reference takes
+Ib and Ils out of d1. Cx on d1 compensates the loop. The bias block mirrors
+the 50 uA reference into vbn and vcn, and sets the input level vcm with a
+replica of two fingers of M1 (gate and well tied) under a kit rppd resistor,
+so that vcm = vdd - Vtop - VSG1 and the output sits at vdd - Vtop.
+
+The plain follower of the first cut ties M1's drain to M2's gate, so the two
+devices share VSG2 - 0.2 V between them at the ends of the swing. That is
+0.45 to 0.6 V, against 0.65 to 0.75 V that M1 (VSD,sat 0.12 to 0.17 V) and
+M2 (0.20 to 0.33 V) need with 0.13 V of margin each. The shifter is the
+level-shifted follower of Bandwidth Extension of Voltage Follower using DTMOS
+transistor, section II, with a resistor and a current source in place of the
+follower M3, because a PMOS follower's VSG would leave the sink no room at
+1.08 V. Ils is copied from a replica of M2 loaded by Rrep, so the shift is
+about 0.37 V(g2). It is 0.16 V at ss_cold and 0.27 V at ff_hot, which follows
+the room above the sink.
 
 The sizes are given in the following table.
 
@@ -22,39 +34,48 @@ The sizes are given in the following table.
      - Size
      - Role
    * - M1 (xm1)
-     - W 300 um, L 0.5 um, 52 fingers
-     - gate-body follower, 1.5 % gds1/G for static linearity
+     - W 600 um, L 0.5 um, 104 fingers
+     - gate-body follower, G near 11 mS at tt
    * - M2 (xm2)
-     - W 36 um, L 0.25 um, 10 fingers
-     - shunt device, smallest VSG2 spread over corners
+     - W 36 um, L 0.13 um, 10 fingers
+     - shunt device, VSD,sat 0.20 to 0.25 V, small gate capacitance
+   * - shifter source (xmls)
+     - W 7.7 um, L 0.13 um, 7 fingers
+     - 7 x replica, Ils 90 uA (ss) to 190 uA (ff)
+   * - shifter resistor (xrls)
+     - rppd W 2 um, L 12 um, about 1.5 kohm
+     - Vshift = Ils x Rls
+   * - replica (xmrep, xrrep)
+     - W 1.1 um, L 0.13 um; rppd W 0.5 um, L 57 um
+     - M2 at its current density, Ils proportional to V(g2)
+   * - xcrep
+     - cap_cmim 26 um x 26 um, 1 pF, rep to vdd
+     - filters the replica and Rrep noise
    * - sink (xmc, xmb)
-     - W 260 um, L 0.5 um, 52 fingers each
-     - Ib = 13 x iref, inversion coefficient near 2
+     - W 300 um, L 0.5 um, 60 fingers each
+     - Ib + Ils = 15 x iref
    * - Cx (xcx)
-     - cap_cmim 48 um x 48 um, 3.5 pF, x to vdd
+     - cap_cmim 40 um x 40 um, 2.4 pF, d1 to vdd
      - loop compensation
    * - wire loads
-     - 20 fF on x, 30 fF on vout
+     - 20 fF on d1, 30 fF on vout
      - estimates, removed once the core is drawn
    * - replica (xmr)
-     - W 5.77 um, L 0.5 um, one finger of M1 at 12.5 uA
+     - W 11.54 um, L 0.5 um, two fingers of M1 at 12.5 uA
      - VSG1 at the buffer's current density
    * - Vtop resistor (xrtop)
-     - rppd W 0.5 um, L 46.4 um, about 23.6 kohm
+     - rppd W 0.5 um, L 66 um, about 33 kohm
      - Vtop = 12.5 uA x R
 
-The rppd sheet resistance moves Vtop with the process corner (0.27 V at ff,
-0.32 V at ss), which is the direction that the static linearity asks for
-(section 4). The replica sink is cascoded so that its current follows iref at
-every corner. Because vbn and iref are separate pins, a source follower (xmf)
-closes the reference loop in place of a gate-drain tie.
+The loop bench opens the loop between the x and g2 ports as before. The
+shifter sits between d1 and x inside cacfol_fvf, so the probe sees the
+shifter's resistor on one side and M2's gate on the other.
 
 2 Operating point
 -----------------
 
 The operating point at the input level vcm is listed per corner in the table
-below. Supply current and power include iref. The source-well junction current
-of M1 is the sum of the PSP junction currents of its source.
+below. Supply current and power include iref. The shift is V(x) - V(d1).
 
 .. list-table::
    :header-rows: 1
@@ -66,57 +87,58 @@ of M1 is the sum of the PSP junction currents of its source.
      - Ib (uA)
      - G (mS)
      - gmb/gm
-     - Junction / Ib (%)
+     - Shift (V)
      - Supply (uA)
    * - tt
-     - 0.480
-     - 0.295
-     - 0.424
-     - 645.6
-     - 8.90
-     - 0.259
-     - 0.0003
-     - 716.0
+     - 0.403
+     - 0.421
+     - 0.376
+     - 603
+     - 10.90
+     - 0.245
+     - 0.216
+     - 829
    * - ss_hot
-     - 0.318
-     - 0.323
-     - 0.438
-     - 635.7
-     - 7.91
-     - 0.283
-     - 0.029
-     - 705.3
+     - 0.239
+     - 0.453
+     - 0.388
+     - 621
+     - 9.86
+     - 0.269
+     - 0.172
+     - 802
    * - ss_cold
-     - 0.294
-     - 0.307
-     - 0.479
-     - 618.3
-     - 9.80
-     - 0.240
-     - 0.000
-     - 687.0
+     - 0.210
+     - 0.430
+     - 0.440
+     - 608
+     - 12.63
+     - 0.230
+     - 0.157
+     - 780
    * - ff_cold
-     - 0.650
-     - 0.266
-     - 0.404
-     - 651.2
-     - 10.28
-     - 0.236
-     - 0.000
-     - 722.7
+     - 0.579
+     - 0.383
+     - 0.358
+     - 563
+     - 12.19
+     - 0.222
+     - 0.260
+     - 844
    * - ff_hot
-     - 0.686
+     - 0.620
+     - 0.398
+     - 0.302
+     - 565
+     - 9.44
+     - 0.257
      - 0.274
-     - 0.360
-     - 657.5
-     - 8.28
-     - 0.275
-     - 0.008
-     - 729.0
+     - 854
 
-At tt the buffer draws 645.6 uA (0.775 mW) and the bias block 70.3 uA
-(0.084 mW) including iref. G at ss_hot is 7.91 mS, so 2 CL/G is 0.58 ns for
-CL = 2.3 pF. The input current at ss_hot is 184 nA out of vin.
+At tt the bias block and buffer draw 829 uA (0.995 mW) including iref, of
+which the shifter takes about 155 uA. G at ss_hot is 9.86 mS. The input
+current at ss_hot is 146 nA out of vin. Note that vcm falls to 0.21 V at
+ss_cold, so the input swings down to 0.11 V there.
 
 3 Headroom window
 -----------------
@@ -124,142 +146,125 @@ CL = 2.3 pF. The input current at ss_hot is 184 nA out of vin.
 The buffer is loaded by its next stage: the switch device in track with its
 gate at 0.93 (vdd + V(vout)), the hold capacitor and a 0.1 pF cap_cmim for the
 quantizer. The input is swept from a 50 ohm source over vcm - 0.1 V (bottom)
-to vcm + 0.1 V (top). The voltages at both ends of the swing are given in the
-following table.
+to vcm + 0.1 V (top). The voltages at the ends of the swing are given in the
+following table, all in volts.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - VSG2 bottom
      - VSD1 bottom
-     - VSD2 bottom
-     - VSG2 top
-     - VSD1 top
      - VSD2 top
-     - x top
-   * - ff_hot
-     - 0.673
-     - 0.301
-     - 0.372
-     - 0.744
-     - 0.568
-     - 0.176
-     - 0.576
-   * - ss_cold
-     - 0.777
-     - 0.372
-     - 0.406
-     - 0.807
-     - 0.599
-     - 0.208
-     - 0.273
+     - d1 top
+     - Sink tail
+     - VSG2 bottom
+     - VSG2 top
    * - tt
-     - 0.736
-     - 0.342
-     - 0.394
-     - 0.783
-     - 0.586
-     - 0.197
-     - 0.417
-   * - ss_hot
-     - 0.776
-     - 0.354
-     - 0.422
-     - 0.819
-     - 0.594
-     - 0.225
-     - 0.261
-   * - ff_cold
-     - 0.686
+     - 0.330
      - 0.322
-     - 0.364
-     - 0.736
-     - 0.569
-     - 0.167
-     - 0.584
+     - 0.333
+     - 0.135
+     - 0.634
+     - 0.650
+   * - ss_hot
+     - 0.304
+     - 0.355
+     - 0.207
+     - 0.131
+     - 0.685
+     - 0.700
+   * - ss_cold
+     - 0.355
+     - 0.331
+     - 0.179
+     - 0.073
+     - 0.727
+     - 0.743
+   * - ff_cold
+     - 0.363
+     - 0.284
+     - 0.456
+     - 0.125
+     - 0.586
+     - 0.603
+   * - ff_hot
+     - 0.304
+     - 0.299
+     - 0.501
+     - 0.199
+     - 0.527
+     - 0.543
 
-All values are in volts. M1 keeps at least 0.30 V across it at the bottom of
-the swing. M2 keeps 0.17 to 0.23 V at the top, where its output conductance
-rises, and the sink keeps its lower device at 78 mV (ss_cold) to 205 mV
-(ff_hot) and its cascode at least 0.11 V (ss_hot, top of the swing). VSG2
-spans 0.67 to 0.82 V over the corners.
+M1 keeps at least 0.30 V at the bottom of the swing and M2 at least 0.28 V at
+the top, against VSD,sat of 0.12 to 0.17 V (M1) and 0.20 to 0.25 V (M2). The
+sink is the tight part at 1.08 V. At ss_hot its cascode keeps only about
+0.08 V, which drops the loop gain to 19.5 dB (31 dB at tt).
 
-4 Static linearity
-------------------
+4 Linearity
+-----------
 
-The DC transfer is sampled at 64 points of one period of a 0.1 V sine around
-vcm, and HD2 and HD3 are the second and third DFT bins against the first. The
-results are given in the table below.
+Static linearity comes from the window bench. The DC transfer is sampled at 64
+points of one period of a 0.1 V sine around vcm, and HD2 and HD3 are the
+second and third DFT bins against the first. Linearity in continuous track
+comes from a transient of the same bias, buffer and load with the switch held
+on, 128 samples of vhold at 80 MS/s after 200 ns, with a 36.875 MHz 0.1 V
+input. The results are given in the table below.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - HD2 (dBc)
-     - HD3 (dBc)
-     - Gain
-   * - ff_hot
-     - -74.6
-     - -67.9
-     - 0.983
-   * - ff_hot at 1.08 V
-     - -84.2
-     - -66.4
-     - 0.982
-   * - ss_cold
-     - -78.3
-     - -73.5
+     - Static HD2 (dBc)
+     - Static HD3 (dBc)
+     - Track HD2 (dBc)
+     - Track HD3 (dBc)
+     - Static gain
+   * - tt
+     - -64.6
+     - -82.2
+     - -62.2
+     - -71.2
+     - 0.989
+   * - ss_hot
+     - -66.1
+     - -77.4
+     - -56.3
+     - -70.8
      - 0.986
-   * - tt
-     - -75.7
-     - -71.8
-     - 0.985
-   * - ss_hot
-     - -72.8
-     - -68.3
-     - 0.985
-   * - ff_cold
-     - -73.0
-     - -70.9
-     - 0.984
-
-HD2 meets -70 dBc at every corner, but only because the rise of gds1 at the
-bottom of the swing and the rise of gds2 at the top cancel near the chosen
-Vtop. The margin is narrow, as the next table shows for Vtop moved by 15 mV
-(the input level shifted by the opposite amount).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - HD2, Vtop + 15 mV (dBc)
-     - HD2, Vtop - 15 mV (dBc)
-   * - ff_hot
-     - -65.0
-     - -73.3
-   * - tt
-     - -68.1
-     - -80.3
-   * - ss_hot
-     - -79.2
-     - -63.5
    * - ss_cold
-     - -70.2
-     - -80.0
+     - -66.3
+     - -82.4
+     - -62.1
+     - -73.4
+     - 0.988
    * - ff_cold
      - -66.4
-     - -82.8
+     - -84.2
+     - -64.1
+     - -74.4
+     - 0.990
+   * - ff_hot
+     - -64.1
+     - -78.9
+     - -60.9
+     - -70.3
+     - 0.989
 
-With mismatch (8 seeds at tt, loop bench) Vtop spreads with a sigma of 19 mV,
-so the static HD2 of a single part can fall to about -65 dBc. The spread was
-not broken down by device. HD3 is -66 to -74 dBc and is not cancelled.
+Two terms set the track HD2, and they are of similar size at tt. The static
+term comes from gds1, which changes with VSD1 over the swing. The dynamic term
+comes from node x, which swings about 12 mV to drive M2 with the load current
+and carries a second harmonic 26 dB below that. The harmonic voltage on the
+2.4 pF of Cx and the parasitic capacitance on d1 draws about 0.8 uA
+through M1 at tt, and that current moves VSG1 by 0.8 uA / G. The harmonic
+falls with more VSD2 margin, so Vtop is not made smaller to favour M1. At
+ss_hot the sink's cascode is close to triode, and the d1 current harmonic
+rises to 1.6 uA.
 
 5 Loop and bandwidth ratio
 --------------------------
 
-The loop bench opens the loop between x and g2 with Tian's probe and loads the
-buffer in track and in hold. Its phase margins are given in the following
+The loop bench opens the loop between x and g2 with Tian's probe and loads
+the buffer in track and in hold. Its phase margins are given in the following
 table, with the unity-gain frequency of the track loop.
 
 .. list-table::
@@ -271,84 +276,78 @@ table, with the unity-gain frequency of the track loop.
      - Unity gain, track (MHz)
      - Loop gain (dB)
    * - tt
-     - 68.1
-     - 76.1
-     - 107.6
-     - 36.6
-   * - ss_hot
-     - 70.2
-     - 78.2
-     - 88.1
-     - 29.8
-   * - ss_cold
+     - 61.7
      - 73.3
-     - 81.8
-     - 113.6
-     - 30.4
+     - 198.4
+     - 31.2
+   * - ss_hot
+     - 82.0
+     - 91.4
+     - 92.6
+     - 19.5
+   * - ss_cold
+     - 67.8
+     - 78.8
+     - 198.8
+     - 25.7
    * - ff_cold
-     - 66.0
-     - 73.8
-     - 135.4
-     - 40.1
+     - 61.9
+     - 72.9
+     - 228.5
+     - 31.1
    * - ff_hot
-     - 68.0
-     - 75.2
-     - 99.8
-     - 37.7
+     - 60.6
+     - 72.2
+     - 195.1
+     - 30.2
 
-With 8 mismatch seeds at tt the track margin spans 66.8 to 68.9 deg. The
-worst corner is ff_cold, where gm2/G is largest, so Cx is sized there. A copy
-of bias and buffer started from a 1 us supply ramp (reference current ramped
-with the supply) settles to the operating point at every corner (supply current
-687 to 729 uA, Vtop 0.27 to 0.32 V, 1 us after the ramp).
+The shifter's resistor and M2's gate capacitance add a pole estimated near
+1 GHz, which should cost about 10 deg at the track unity-gain frequency. A copy of bias and
+buffer started from a 1 us supply ramp settles to the operating point at every
+corner (supply current 780 to 854 uA, Vtop 0.38 to 0.45 V, 1 us after the
+ramp).
 
 The bwratio bench compares cacfol_fvf with cacfol_fvf_source_tied at equal
-sizes, Cx, Ib and input level, each driven from 50 ohm into the switch, hold
-capacitor and quantizer load. At tt the gate-body buffer reaches 549.6 MHz
-and the source-tied one 361.3 MHz, a ratio of 1.52 with gmb/gm = 0.259. At
-the same input level the source-tied build has a larger VSG1, so its output is
-91 mV higher and M2 keeps only 0.20 V across it. Driven to the same output
-level in place of the same input level, the source-tied build reaches
-432.7 MHz and the ratio is 1.27, close to 1 + gmb/gm. The bench prints both,
-and the specification's row takes the first.
+sizes, Cx, Ib and input level. At tt the gate-body buffer reaches 534.5 MHz
+and the source-tied one 434.6 MHz, a ratio of 1.23 with gmb/gm = 0.245.
+Driven to the same output level, the ratio is 1.22.
 
 6 Running the benches
 ---------------------
 
 The loop and bwratio benches run from the project root with
 ``signoff sim signoff/cacfol.toml loop --corner tt`` (and bwratio). The window
-bench runs outside CI. It was run from a copy of the project with a
-configuration ``signoff/window.toml`` of three entries::
+bench runs outside CI, from a copy of the project with a configuration
+``signoff/window.toml`` of three entries::
 
     include = "signoff/cacfol.toml"
 
     [[bench]]
-    name = "window"
+    name = "headroom"
     deck = "benches/window.sp"
 
-and ``signoff sim signoff/window.toml window --corner ff_hot`` for each corner,
-with ``--at vdd=1.08`` for the ff_hot row at low supply. All figures above are
-on schematic transistors with estimated wire loads.
+and ``signoff sim signoff/window.toml headroom --corner tt`` for each corner.
+The continuous-track figures come from a deck outside the project. All figures
+above are on schematic transistors with estimated wire loads.
 
 7 Design notes
 --------------
 
-- With M1 at L = 0.13 um the static HD2 was -47 to -56 dBc at tt and worse
-  than -50 dBc at ff_hot. Short-channel gds1 was 5 % of G and varied by a
-  factor of 1.5 over the swing. L = 0.5 um brought gds1/G near 1.5 %.
-- With M2 at L = 0.13 um VSG2 spread by 0.28 V from ff_hot to ss_cold, more
-  than the window allows. At L = 0.25 um the spread at equal overdrive is
-  about 0.12 V.
-- M1 at 600 um by 1 um gave the best static HD2 but put several pF of gate
-  capacitance on vout, and the track phase margin fell to 42 deg with 2 pF of
-  Cx. M1 was cut to 300 um by 0.5 um and Cx raised to 3.5 pF.
-- The replica sink without a cascode ran at vcm (0.3 to 0.7 V) against 0.1 to
-  0.25 V in the reference, and its current moved by 10 % over the corners,
-  which cancelled the corner tracking of the rppd. A cascode on vcn fixed it.
-- The sink at an inversion coefficient near 5 left its cascode in triode at
-  ss_hot at the top of the swing, and HD2 there was -39 dBc. Doubling its width
-  and widening M2 from 30 to 36 um moved x up by about 35 mV at ss_hot.
-- The level-shifted flipped voltage follower of Bandwidth Extension of Voltage
-  Follower using DTMOS transistor, section II, was not needed, because the
-  window closes at every corner with the nominal Vtop. Its margin is about
-  10 mV of Vtop (section 4).
+- With M1 at L = 0.13 um the static HD2 was -47 to -56 dBc at tt. L = 0.5 um
+  brought gds1/G near 1 %.
+- The plain follower with M2 at 36 um by 0.25 um reached only -39 dBc in
+  continuous track at tt, although its static HD2 was -75.7 dBc. M2 had
+  0.30 V across it at a VSD,sat of 0.31 V, so node x carried a second
+  harmonic 13 dB below its 26 mV swing, and Cx turned it into M1 current.
+  A larger Vtop put M1 near triode instead (static HD2 -53 dBc at Vtop
+  0.41 V). The window could not hold both devices, which led to the shifter.
+- A fixed shift (a mirrored current in the resistor) gave -61 dBc at tt but
+  pushed d1 to 0.08 V at ss_cold, where the sink collapsed. The shift now
+  follows V(g2).
+- With M2 at 72 um by 0.25 um, the shifter's resistor and M2's gate gave a
+  pole estimated near 300 MHz and the track phase margin fell to 47 deg. M2 at
+  0.13 um has a quarter of the gate area and the same VSD,sat.
+- The sink's gate coupling into vbn and vcn, the sink itself (against an
+  ideal current) and M1's drain junction were each removed in turn at tt,
+  and none of them moved the track HD2 by more than 0.5 dB. At tt, HD2 of
+  vout and of vhold differ by 0.6 dB, so the switch adds little in track.
