@@ -1,0 +1,110 @@
+Cacfol design failures
+======================
+
+Each note gives a failure met while the first cut was designed, its cause and
+its fix. All runs were schematic simulations in ngspice.
+
+1 Buffer and bias
+-----------------
+
+1.1 M1 at minimum length
+   Static HD2 of the buffer was -47 to -56 dBc. gds1 was about 5 % of G and
+   varied by 1.5 times over the swing. M1 was lengthened to 0.5 um, which
+   brought gds1 to about 1.5 % of G.
+
+1.2 M2 at minimum length in the plain follower
+   VSG2 spread by 0.28 V from ff_hot to ss_cold, more than the headroom
+   window allows. M2 went to 0.25 um. The level-shifted buffer of note 1.8
+   later returned it to 0.13 um, where the shift absorbs the spread.
+
+1.3 M1 at 600 um by 1 um
+   Its gate capacitance on vout dropped the track phase margin to 42 deg with
+   2 pF of Cx. M1 was cut to 300 um by 0.5 um and Cx raised to 3.5 pF in the
+   plain follower.
+
+1.4 Replica sink without a cascode
+   The replica current moved by 10 % over the corners and undid the corner
+   tracking of the Vtop resistor. A cascode on vcn was added.
+
+1.5 Sink at an inversion coefficient near 5
+   The sink cascode went into triode at ss_hot and HD2 reached -39 dBc. The
+   sink width was doubled.
+
+1.6 Kick into the sink gates
+   At each track start node x moved by about 0.15 V and coupled through the
+   sink's gate capacitance into vcn (58 mV) and vbn (14 mV), whose bias
+   drivers recover over tens of ns. Settling error was 1.97 % at tt. Bypass
+   capacitors of 1.35 pF on vbn and vcn brought it to 0.66 %.
+
+1.7 Plain follower with no headroom window
+   In the continuous-track deck HD2 of vhold was -39 dBc at tt and stayed
+   near -53 dBc for every Vtop, at 9.2 MHz as at 37 MHz and at a 1.5 V
+   supply, while the static transfer gave -75 dBc. M2 sat at a VSD of
+   0.295 V against a saturation voltage of 0.312 V, so node x carried a
+   harmonic 13 dB below its swing, and the x-node capacitance turned it into
+   a harmonic current through M1. A larger Vtop only moved M1 into triode at
+   the bottom of the swing. The plain follower leaves VSG2 - 2A for both
+   devices, which is less than they need, so the level-shifted follower
+   replaced it (note 1.8).
+
+1.8 Fixed level shift
+   A shift from a mirrored current put the sink drain at 0.08 V at ss_cold
+   and the sink collapsed. The shift now follows V(g2) through a replica of
+   M2, so it is 0.16 V at ss_cold and 0.27 V at ff_hot.
+
+1.9 Slow shifter pole with a large M2
+   With M2 at 72 um by 0.25 um, the shift resistor and M2's gate gave a pole
+   near 300 MHz and the track phase margin fell to 47 deg. M2 at 0.13 um has
+   a quarter of the gate area for the same saturation voltage.
+
+1.10 Slow start-up of vcn
+   With the bypass of note 1.6, vcn reached its final value within 0.5 mV
+   only after about 500 ns, because its diode runs at 2.7 uA. The whole-circuit
+   testbenches read vcm after a 600 ns start-up run and refuse to go on when
+   vcm still moves by more than 0.5 mV over the last 50 ns.
+
+2 Switch, bootstrap and clock generator
+---------------------------------------
+
+2.1 Cascode pull-down alone at the hold edge
+   At the ff corners the gate sits near 2.3 V in track, so the cascode saw up
+   to 1.6 V from drain to source when it pulled first. The bottom plate is now
+   pulled down first on phi_h, so the gate has dropped before the cascode
+   pulls.
+
+2.2 Bottom-plate NMOS gated by the switch gate
+   It stayed on while the bottom plate was pulled down, shorted vin_sw and
+   gave a 200 mV hold step. A PMOS with its well on vin_sw replaced it.
+
+2.3 Bottom plate below vss at track start
+   When the gate charged from the top plate, the bottom plate went to
+   -0.45 V and overstressed two devices. A series clamp on phi_t and a delayed
+   phi_tb holds it at vss for three gate delays.
+
+2.4 Floating middle node of the pull-down
+   It was coupled 0.2 V above vdd. It is now driven from the enable node and
+   phi_h.
+
+2.5 Short clock chain
+   With two inverters in the clock generator, the bottom-plate PMOS turned off
+   after phi_h, and HD2 reached -50 dBc. A local NAND enable turns it off
+   directly on the fall of phi_t.
+
+2.6 Booster clocked from phi_h and phi_hb
+   Both booster nodes were high together and the cross-coupled devices reached
+   1.63 V gate to source. The second booster capacitor is clocked by phi_t,
+   which never overlaps phi_h.
+
+3 Testbenches
+-------------
+
+3.1 No operating point for the whole circuit
+   The bootstrap leaves nodes with no DC path, and the first sfdr run at
+   tt found vcm at 0 V after every gmin and source stepping failed. The
+   whole-circuit testbenches now start from a supply ramp and take the input
+   level from a start-up transient.
+
+3.2 Plot scope in ngspice
+   Each analysis opens a new plot, so a vector made after one analysis is gone
+   after the next, and references by plot name shift as analyses are added.
+   Values that cross analyses are kept as ngspice variables.
