@@ -34,7 +34,7 @@ xquant vhold vss cap_cmim w=8.2u l=8.2u
 
 .save v(vhold) v(xdut.phi_t) v(xdut.phi_tb) v(xdut.phi_h) v(xdut.phi_hb) v(vin) v(vcm) v(vdd) v(vss)
 .save v(xdut.xcore.vout) v(xdut.xcore.gate)
-.save v(xdut.xcore.xboot.boost) v(xdut.xcore.xboot.boostb) v(xdut.xcore.xboot.bot) v(xdut.xcore.xboot.enable) v(xdut.xcore.xboot.enmid) v(xdut.xcore.xboot.gtop) v(xdut.xcore.xboot.mid) v(xdut.xcore.xboot.tbd) v(xdut.xcore.xboot.tbn) v(xdut.xcore.xboot.top) v(xdut.xcore.xboot.vclamp)
+.save v(xdut.xcore.xboot.boost) v(xdut.xcore.xboot.boostb) v(xdut.xcore.xboot.bot) v(xdut.xcore.xboot.enable) v(xdut.xcore.xboot.enb) v(xdut.xcore.xboot.enmid) v(xdut.xcore.xboot.gtop) v(xdut.xcore.xboot.mid) v(xdut.xcore.xboot.tbd) v(xdut.xcore.xboot.tbn) v(xdut.xcore.xboot.top) v(xdut.xcore.xboot.vclamp)
 
 * ----------------------------------------------------------------------------
 * Run
@@ -117,12 +117,18 @@ let boot_vgs = max(boot_vgs, max(vecmax(abs(b_phi_t - b_vdd)), vecmax(abs(b_phi_
 * xmenpb
 let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.enable) - b_vdd)))
 let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.tbn) - b_vdd)), vecmax(abs(v({$bp}.tbn) - v({$bp}.enable)))))
+* xmenbn
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.enb) - b_vss)))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.enable) - b_vss)), vecmax(abs(v({$bp}.enable) - v({$bp}.enb)))))
+* xmenbp
+let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.enb) - b_vdd)))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.enable) - b_vdd)), vecmax(abs(v({$bp}.enable) - v({$bp}.enb)))))
 * xmpin
 let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.bot) - b_vin_sw)))
 let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.enable) - b_vin_sw)), vecmax(abs(v({$bp}.enable) - v({$bp}.bot)))))
 * xmkin
 let boot_vds = max(boot_vds, vecmax(abs(b_vin_sw - v({$bp}.bot))))
-let boot_vgs = max(boot_vgs, max(vecmax(abs(b_phi_t - v({$bp}.bot))), vecmax(abs(b_phi_t - b_vin_sw))))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.enb) - v({$bp}.bot))), vecmax(abs(v({$bp}.enb) - b_vin_sw))))
 * xmtop
 let boot_vds = max(boot_vds, vecmax(abs(b_gate - v({$bp}.top))))
 let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.gtop) - v({$bp}.top))), vecmax(abs(v({$bp}.gtop) - b_gate))))
@@ -145,7 +151,7 @@ let boot_vgs = max(boot_vgs, max(vecmax(abs(b_phi_h - b_vss)), vecmax(abs(b_phi_
 let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.mid) - b_vdd)))
 let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.enable) - b_vdd)), vecmax(abs(v({$bp}.enable) - v({$bp}.mid)))))
 * every node must exist, or the figures below are not printed as numbers
-let boot_ok = vecmax(0*v({$bp}.boost) + 0*v({$bp}.boostb) + 0*v({$bp}.bot) + 0*v({$bp}.enable) + 0*v({$bp}.enmid) + 0*b_gate + 0*v({$bp}.gtop) + 0*v({$bp}.mid) + 0*b_phi_h + 0*b_phi_hb + 0*b_phi_t + 0*b_phi_tb + 0*v({$bp}.tbd) + 0*v({$bp}.tbn) + 0*v({$bp}.top) + 0*v({$bp}.vclamp) + 0*b_vdd + 0*b_vin_sw + 0*b_vss) + 1
+let boot_ok = vecmax(0*v({$bp}.boost) + 0*v({$bp}.boostb) + 0*v({$bp}.bot) + 0*v({$bp}.enable) + 0*v({$bp}.enb) + 0*v({$bp}.enmid) + 0*b_gate + 0*v({$bp}.gtop) + 0*v({$bp}.mid) + 0*b_phi_h + 0*b_phi_hb + 0*b_phi_t + 0*b_phi_tb + 0*v({$bp}.tbd) + 0*v({$bp}.tbn) + 0*v({$bp}.top) + 0*v({$bp}.vclamp) + 0*b_vdd + 0*b_vin_sw + 0*b_vss) + 1
 let boot_vds_max_v = boot_vds * boot_ok
 let boot_vgs_max_v = boot_vgs * boot_ok
 echo boot_vds_max_v = $&boot_vds_max_v

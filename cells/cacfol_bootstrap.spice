@@ -42,17 +42,23 @@ xmtd2p tbd tbn    vdd vdd sg13_lv_pmos w=6u   l=0.13u ng=1   $ drives the clamp 
 * rises. The clamp holds the bottom plate at vss while the gate charges from
 * the top plate, so the plate does not dip below vss and the top-plate
 * devices stay inside their voltage limits.
-xmclt bot    phi_t vclamp vss sg13_lv_nmos w=20u l=0.13u ng=4   $ sinks the gate charging current
-xmclb vclamp tbd   vss    vss sg13_lv_nmos w=20u l=0.13u ng=4   $ series partner of xmclt
+xmclt bot    phi_t vclamp vss sg13_lv_nmos w=40u l=0.13u ng=8   $ limits the bot undershoot at track start
+xmclb vclamp tbd   vss    vss sg13_lv_nmos w=40u l=0.13u ng=8   $ series partner of xmclt
 
 * Track enable
 * enable is low from the end of the clamp window until phi_t falls. The
-* input PMOS is then off before phi_h pulls the bottom plate down, so the
-* input is never shorted to vss.
+* input devices are then off before phi_h pulls the bottom plate down, so the
+* input is never shorted to vss. xmenpa is wide because bot falling drags
+* enable down through xmpin, and a sagging enable lets xmpin draw a
+* level-dependent charge from vin_sw while the switch is still closing.
+* enb gates the input NMOS, so that device stays off in the clamp window
+* and cannot lift bot while the gate charges.
 xmenna enable phi_t enmid vss sg13_lv_nmos w=4u l=0.13u ng=1   $ series NAND pull-down
 xmennb enmid  tbn   vss   vss sg13_lv_nmos w=4u l=0.13u ng=1   $ series NAND pull-down
-xmenpa enable phi_t vdd   vdd sg13_lv_pmos w=3u l=0.13u ng=1   $ drives 48 um of PMOS gate
-xmenpb enable tbn   vdd   vdd sg13_lv_pmos w=3u l=0.13u ng=1   $ drives 48 um of PMOS gate
+xmenpa enable phi_t vdd   vdd sg13_lv_pmos w=24u l=0.13u ng=4   $ holds enable up as bot falls in hold
+xmenpb enable tbn   vdd   vdd sg13_lv_pmos w=3u  l=0.13u ng=1   $ acts only in the clamp window
+xmenbn enb    enable vss   vss sg13_lv_nmos w=2u  l=0.13u ng=1   $ drives 12 um of NMOS gate
+xmenbp enb    enable vdd   vdd sg13_lv_pmos w=4u  l=0.13u ng=1   $ drives 12 um of NMOS gate
 
 * ----------------------------------------------------------------------------
 * Track phase path
@@ -60,8 +66,11 @@ xmenpb enable tbn   vdd   vdd sg13_lv_pmos w=3u l=0.13u ng=1   $ drives 48 um of
 
 * The input PMOS has its well on vin_sw, so it has no body effect and its
 * junctions stay reverse biased while the bottom plate sits at vss in hold.
-xmpin    bot    enable vin_sw vin_sw sg13_lv_pmos w=40u l=0.13u ng=8   $ 0.4 kohm at ss_cold and 0.63 V
-xmkin    vin_sw phi_t  bot    vss    sg13_lv_nmos w=4u  l=0.13u ng=1   $ helps xmpin at low levels
+* It is kept small and the NMOS beside it carries the low levels, because the
+* gate and channel charge of the input pair reach vin_sw at the end of track
+* and set most of the signal-dependent hold step.
+xmpin    bot    enable vin_sw vin_sw sg13_lv_pmos w=16u l=0.13u ng=4   $ small, its kick into vin_sw bends the step
+xmkin    vin_sw enb    bot    vss    sg13_lv_nmos w=12u l=0.13u ng=3   $ carries the low levels for xmpin
 xmtop    gate   gtop   top    top    sg13_lv_pmos w=20u l=0.13u ng=4   $ gate tracks the top plate as bot falls
 xmkick   gtop   phi_t  vclamp vss    sg13_lv_nmos w=6u  l=0.13u ng=2   $ turns xmtop on inside the clamp window
 xmfollow gtop   gate   bot    vss    sg13_lv_nmos w=2u  l=0.13u ng=1   $ holds xmtop on, small load on gate
@@ -76,13 +85,14 @@ xmoff    gtop   phi_hb vdd    vdd    sg13_lv_pmos w=2u  l=0.13u ng=1   $ holds x
 * plate leads and has already pulled the gate down before mid falls.
 xmcas gate vdd    mid vss sg13_lv_nmos w=40u l=0.13u ng=8   $ second half of the gate fall
 xmdn  mid  phi_h  vss vss sg13_lv_nmos w=16u l=0.13u ng=4   $ slower than xmcas, keeps mid up
-xmup  mid  enable vdd vdd sg13_lv_pmos w=8u  l=0.13u ng=2   $ holds mid at vdd in track
+xmup  mid  enable vdd vdd sg13_lv_pmos w=4u  l=0.13u ng=1   $ small, its release kicks mid above vdd
+xcmid mid   vss    cap_cmim w=7u l=7u                  $ 74 fF, holds mid below 1.45 V at ff_cold
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 
-xcw_gate gate vss cparasitic c=20f                  $ gate line along the 100 um switch
+xcw_gate gate vss cparasitic c=20f                  $ gate line along the 70 um switch
 xcw_top  top  vss cparasitic c=10f                  $ top plate strap
 xcw_bot  bot  vss cparasitic c=10f                  $ bottom plate strap
 

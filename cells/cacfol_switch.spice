@@ -6,6 +6,8 @@
 
 * The body stays on the substrate because the kit's Magic technology has no
 * isolated NMOS layers.
-xmsw d g s vss sg13_lv_nmos w=100u l=0.13u ng=20    $ Ron 14 ohm at ss_cold, Ron alpha 7 ohm/V
+* 70 um rather than 100 um, because the gate charge sets the signal-dependent
+* part of the hold step.
+xmsw d g s vss sg13_lv_nmos w=70u l=0.13u ng=14    $ Ron 20 ohm and Ron alpha 10 ohm/V at ss_cold
 
 .ends cacfol_switch

@@ -95,6 +95,29 @@ its fix. All runs were schematic simulations in ngspice.
    1.63 V gate to source. The second booster capacitor is clocked by phi_t,
    which never overlaps phi_h.
 
+2.7 Kick from the bottom-plate PMOS
+   Its gate and channel charge reached vin_sw as the switch closed, and the
+   sagging enable let it conduct again, so the hold step depended on the
+   signal (SFDR 59 dB at tt with an ideal source). The PMOS was cut to 16 um,
+   a wider NMOS carries the low levels, and the enable pull-up was widened.
+
+2.8 Bottom-plate NMOS gated by phi_t
+   Once widened, it lifted the bottom plate inside the clamp window and the
+   top-plate PMOS reached 1.56 V from drain to source at ff_cold. It is now
+   gated by the inverse of the enable.
+
+2.9 Bottom-plate undershoot after 2.8
+   The bottom plate went to -0.19 V at track start and the input PMOS saw
+   1.56 V from gate to drain. The clamp devices were doubled.
+
+2.10 Middle node kicked above vdd
+   Releasing the pull-up of the middle node on the phi_h edge coupled it to
+   1.58 V. A 4 um pull-up and 74 fF on the node hold it below 1.5 V.
+
+2.11 Dummy switch on vhold
+   A half-size NMOS dummy driven by phi_h made HD2 1.7 dB worse, because it
+   sits near threshold and adds curvature of the same sign. It was removed.
+
 3 Testbenches
 -------------
 

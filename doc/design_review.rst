@@ -90,3 +90,44 @@ of this project that covers it. No limit of the specification was eased.
      - The model's junction current is split by the pnpMPA gain at
        temperature.
      - iin bench, for the datasheet
+
+2 Cases from a second reading of the plan
+-----------------------------------------
+
+Two further cases were raised by reading the plan and the specification. The
+shortest simulation that could show each was run, and the table gives the
+outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Outcome and fix
+     - Covered by
+   * - 11
+     - The headroom window of the plan accepts a buffer with M1 at 0.15 V of
+       VSD at the bottom of the swing at ff_hot, where its reverse current
+       gives HD2 near -47 dBc.
+     - serious
+     - The case held in a stronger form. The first cut passed a static
+       check at ff_hot (-74.6 dBc), yet in continuous track at tt the plain
+       follower gave -39 dBc because M2 sat at the edge of triode and the
+       window could not hold both devices (design failures, note 1.7). The
+       level-shifted follower that the plan names as fallback replaced it.
+       Its static HD2 at ff_hot is -64 dBc, so the static row is listed as
+       unmet.
+     - window bench, row buffer_static_hd2 at ff_hot; sfdr bench at every
+       corner
+   * - 12
+     - The model applies the settling time constant as a signal delay, which
+       adds about -55 dBc of HD2 that the transistors do not have, and a
+       signed sfdr_error_db lets an 8 dB error pass a maximum of 3.
+     - serious
+     - Not built yet. The model must take tau(x) from the phase delay of held
+       samples of a small 36.875 MHz tone at three input levels, report the
+       settling constant apart, and print sfdr_error_db as an absolute value.
+     - model bench and model_sfdr row, listed as not built in the pending
+       list
