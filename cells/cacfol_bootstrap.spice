@@ -55,6 +55,7 @@ xmclb vclamp tbd   vss    vss sg13_lv_nmos w=40u l=0.13u ng=8   $ series partner
 * and cannot lift bot while the gate charges.
 xmenna enable phi_t enmid vss sg13_lv_nmos w=4u l=0.13u ng=1   $ series NAND pull-down
 xmennb enmid  tbn   vss   vss sg13_lv_nmos w=4u l=0.13u ng=1   $ series NAND pull-down
+xcenmid enmid vss   cap_cmim w=4u l=4u                    $ 24 fF, keeps enmid near vss when tbn falls
 xmenpa enable phi_t vdd   vdd sg13_lv_pmos w=24u l=0.13u ng=4   $ holds enable up as bot falls in hold
 xmenpb enable tbn   vdd   vdd sg13_lv_pmos w=3u  l=0.13u ng=1   $ acts only in the clamp window
 xmenbn enb    enable vss   vss sg13_lv_nmos w=2u  l=0.13u ng=1   $ drives 12 um of NMOS gate
@@ -75,16 +76,21 @@ xmtop    gate   gtop   top    top    sg13_lv_pmos w=20u l=0.13u ng=4   $ gate tr
 xmkick   gtop   phi_t  vclamp vss    sg13_lv_nmos w=6u  l=0.13u ng=2   $ turns xmtop on inside the clamp window
 xmfollow gtop   gate   bot    vss    sg13_lv_nmos w=2u  l=0.13u ng=1   $ holds xmtop on, small load on gate
 xmoff    gtop   phi_hb vdd    vdd    sg13_lv_pmos w=2u  l=0.13u ng=1   $ holds xmtop off in hold
+xcgtop   gtop   vss    cap_cmim w=3.3u l=3.3u                   $ 16 fF, damps the kicks on gtop
 
 * ----------------------------------------------------------------------------
 * Gate pull-down
 * ----------------------------------------------------------------------------
 
 * mid sits at vdd in track, so the cascode sees at most the gate voltage
-* less vdd. xmdn is kept smaller than xmbot, so on the phi_h edge the bottom
-* plate leads and has already pulled the gate down before mid falls.
-xmcas gate vdd    mid vss sg13_lv_nmos w=40u l=0.13u ng=8   $ second half of the gate fall
-xmdn  mid  phi_h  vss vss sg13_lv_nmos w=16u l=0.13u ng=4   $ slower than xmcas, keeps mid up
+* less vdd. The bottom plate can only lower the gate to about k vdd, which at
+* ss_cold is just below the level where the switch opens at the bottom of the
+* swing. The cascode therefore pulls together with the bottom plate and sets
+* the slope where the switch opens, which makes that instant nearly
+* independent of the level. xmdn is no wider than needed for this, because a
+* stronger pull drags the top plate and the bottom plate below vss at ff_cold.
+xmcas gate vdd    mid vss sg13_lv_nmos w=40u l=0.13u ng=8   $ sets the slope where the switch opens
+xmdn  mid  phi_h  vss vss sg13_lv_nmos w=28u l=0.13u ng=6   $ gate falls in 86 ps at ss_cold
 xmup  mid  enable vdd vdd sg13_lv_pmos w=4u  l=0.13u ng=1   $ small, its release kicks mid above vdd
 xcmid mid   vss    cap_cmim w=7u l=7u                  $ 74 fF, holds mid below 1.45 V at ff_cold
 

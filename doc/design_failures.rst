@@ -118,6 +118,28 @@ its fix. All runs were schematic simulations in ngspice.
    A half-size NMOS dummy driven by phi_h made HD2 1.7 dB worse, because it
    sits near threshold and adds curvature of the same sign. It was removed.
 
+2.12 Gate left to the bottom plate at the slow corners
+   The bottom plate can only pull the gate down to about k vdd, which at
+   ss_cold lies just below the level where the switch opens at the bottom of
+   the swing. The switch then opened in the slow tail of the fall, 5.7 ps
+   earlier at the top of the swing than at the bottom, and held-sample HD2
+   with an ideal source was -64 dBc. The lower cascode device was widened to
+   28 um so that the cascode sets the gate slope at the opening instant, and
+   the gate now falls in 65 to 75 ps at the slow corners.
+
+2.13 Cascode pull-down too strong
+   With a 40 um lower device the cascode dragged the top plate, and through
+   the boost capacitor the bottom plate, below vss through the top-plate
+   PMOS, so its gate node fell to -0.18 V and a device reached 1.499 V at
+   ff_cold. 28 um was kept.
+
+2.14 Floating NAND and top-plate gate nodes
+   The middle node of the enable NAND was pulled to -0.16 V by the fall of
+   the delayed phase, which put 1.48 V across one device, and the gate of the
+   top-plate PMOS overshot vdd at track start. 24 fF and 16 fF on the two
+   nodes hold them, and every bootstrap device now keeps at least 40 mV of
+   margin on a supply ramp at ff_cold.
+
 3 Testbenches
 -------------
 
