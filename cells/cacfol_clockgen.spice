@@ -18,16 +18,27 @@ xmin2p clkd clkb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ drives one NOR inp
 * ----------------------------------------------------------------------------
 
 * Each NOR takes the other phase from the output, so the non-overlap covers
-* the buffers and their loads.
+* the buffers and their loads. The hold NOR sees phi_t through two more
+* inverters, which widens only the gap from the fall of phi_t to the rise of
+* phi_h. The phi_t edge and the turn-off of the bootstrap input devices kick
+* vin_sw, and the source needs that time to restore it before the switch
+* opens. At the other edge clkd already holds nh low, so the track phase is
+* not shortened.
 xmnta nt  clkb  vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ NOR pull-down
 xmntb nt  phi_h vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ NOR pull-down
 xmpta pt1 clkb  vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ series pair, 4x for balance
 xmptb nt  phi_h pt1 vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ series pair, 4x for balance
 
 xmnha nh  clkd  vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ NOR pull-down
-xmnhb nh  phi_t vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ NOR pull-down
+xmnhb nh  tlate vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ NOR pull-down
 xmpha ph1 clkd  vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ series pair, 4x for balance
-xmphb nh  phi_t ph1 vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ series pair, 4x for balance
+xmphb nh  tlate ph1 vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ series pair, 4x for balance
+
+* Late track phase for the hold NOR
+xmtl1n tlateb phi_t  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum, sets the extra gap
+xmtl1p tlateb phi_t  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ minimum, sets the extra gap
+xmtl2n tlate  tlateb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum, drives two NOR gates
+xmtl2p tlate  tlateb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ minimum, drives two NOR gates
 
 * ----------------------------------------------------------------------------
 * Track phase buffers

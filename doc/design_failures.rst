@@ -140,6 +140,18 @@ its fix. All runs were schematic simulations in ngspice.
    nodes hold them, and every bootstrap device now keeps at least 40 mV of
    margin on a supply ramp at ff_cold.
 
+2.15 Short gap from phi_t to phi_h at the fast corners
+   At ff_hot the bottom-plate devices kick vin_sw when phi_t falls, and the
+   114 ps before phi_h rose were too short for the source to recover, so the
+   held value depended on the level (-64.9 dBc with an ideal source). Two
+   inverters in the phi_t input of the hold NOR widen only that gap, to
+   171 ps at ff_hot, and HD2 there is -69.0 dBc.
+
+2.16 Wider switch at ss_cold
+   A 110 um switch gave -64.2 dBc at ss_cold instead of an improvement,
+   because the limit there is the opening with a moving input and not the
+   change of Ron over the swing. The switch stays at 70 um.
+
 3 Testbenches
 -------------
 

@@ -29,6 +29,9 @@ source and 1.65 V gate to source. The table below lists that order.
 +===================+=============================================================+
 | phi_t falls       | the track enable rises, and both input devices turn off     |
 +-------------------+-------------------------------------------------------------+
+| 160 to 380 ps     | vin_sw recovers from the kick of the phi_t edge             |
+| later             |                                                             |
++-------------------+-------------------------------------------------------------+
 | phi_h rises       | the bottom plate falls to vss and carries the top plate and |
 |                   | gate down by vin_sw, while the cascode starts to pull the   |
 |                   | gate once its middle node is a threshold below vdd, which   |
@@ -57,10 +60,11 @@ bottom of the swing. The cascode therefore sets the slope at the instant the
 switch opens, and that slope hardly depends on the level. The lower cascode
 device is 28 um wide. A 40 um device gave a faster fall but dragged the top
 plate and the bottom plate below vss through the top-plate PMOS and took the
-gate-drive devices to 1.50 V at ff_cold. The clamp keeps the bottom plate from dipping far below vss when
-the gate first draws charge from the capacitor. The input NMOS is gated by the
-inverse of the enable, not by phi_t, so it stays off in the clamp window and
-cannot lift the bottom plate while the top-plate PMOS is still turning on.
+gate-drive devices to 1.50 V at ff_cold. The clamp keeps the bottom plate
+from dipping far below vss when the gate first draws charge from the
+capacitor. The input NMOS is gated by the inverse of the enable, not by
+phi_t, so it stays off in the clamp window and cannot lift the bottom plate
+while the top-plate PMOS is still turning on.
 
 The middle node of the pull-down carries a 74 fF cap_cmim. Without it the
 release of its pull-up at the end of track and the phi_h edge coupled it to
@@ -71,8 +75,13 @@ it from overshooting vdd at the start of track.
 
 The clock generator is a cross-coupled NOR pair, each side followed by two
 inverters. Each NOR takes the other phase from the output node, so the
-non-overlap covers the output buffers and their loads. phi_tb and phi_hb are
-inverters on phi_t and phi_h, so they follow their phase by one gate delay.
+non-overlap covers the output buffers and their loads. The hold NOR takes
+phi_t through two more minimum inverters, which widens the gap from the fall
+of phi_t to the rise of phi_h and leaves the other gap as it was. The fall of
+phi_t and the turn-off of the input devices disturb vin_sw, and the extra
+time lets the source restore it before the switch opens. phi_tb and phi_hb
+are inverters on phi_t and phi_h, so they follow their phase by one gate
+delay.
 
 2 Hold step
 ===========
@@ -115,7 +124,9 @@ terms of the held value at tt. An ideal gate drive that follows vin_sw gave
 +------------------------------------------------+-----------+-----------+
 | previous cell                                  | below -90 | -69.1     |
 +------------------------------------------------+-----------+-----------+
-| 28 um cascode pull-down, this cell             | below -90 | -71.0     |
+| 28 um cascode pull-down                        | below -90 | -71.0     |
++------------------------------------------------+-----------+-----------+
+| later phi_h rise, this cell                    | -85.9     | -73.0     |
 +------------------------------------------------+-----------+-----------+
 
 Three changes were tried and dropped. A half-size NMOS dummy on vhold driven
@@ -124,17 +135,90 @@ threshold and its charge adds curvature of the same sign. A PMOS dummy on
 phi_hb changed nothing. A faster phi_h edge and a wider bottom-plate pull-down
 made the gate fall faster but left the quadratic term as it was.
 
-With a moving input two delays add to the static term. The switch's Ron
-changes with the level (Ron alpha times the hold capacitance is about 22 ps/V
-at ss_cold), and the instant at which the switch opens moves with the level.
-Both delays are larger at the top of the swing, so they add in amplitude, and
-their second harmonic is in quadrature with the static one. In the previous
-cell the switch opened 5.7 ps earlier at the top of the swing than at the
-bottom at ss_cold (gate-source voltage crossing 0.5 V), because at the bottom
-the switch opened in the tail of the bottom-plate fall. With the wider
-cascode device that spread is 1.6 ps, and the gate slope at that instant is
-26 to 29 V/ns instead of 15 to 18 V/ns. The Ron term remains and limits
-ss_cold to about -65 dBc.
+With a moving input, level-dependent delays add a second harmonic in
+quadrature with the static one. The switch's Ron changes with the level (Ron
+alpha times the hold capacitance is about 22 ps/V at ss_cold), and the
+instant at which the switch opens moves with the level. With the 28 um
+cascode device the switch opens 1.6 ps earlier at the top of the swing than
+at the bottom at ss_cold (gate-source voltage crossing 0.5 V), and the gate
+slope at that instant is 26 to 29 V/ns.
+
+A sine run splits the second harmonic by where it arises. The error of vout
+and of vhold 50 ps before phi_h rises, and the error of the held sample, are
+each taken against the source at the rise of phi_h. The table below gives
+the second-harmonic part of each for this cell, in ppm of the fundamental.
+The first number is in phase with a static square law and the second (j) in
+phase with a level-dependent delay.
+
++---------+-------------------+-------------------+-------------------+-----------+
+| corner  | vout before       | vhold before      | held sample       | HD2       |
+|         | phi_h (ppm)       | phi_h (ppm)       | (ppm)             | (dBc)     |
++=========+===================+===================+===================+===========+
+| ss_cold | -58 +53j          | -35 +186j         | -242 +421j        | -65.9     |
++---------+-------------------+-------------------+-------------------+-----------+
+| ss_hot  | 187 -60j          | 180 +59j          | -195 +106j        | -72.1     |
++---------+-------------------+-------------------+-------------------+-----------+
+| tt      | 339 -18j          | 327 +9j           | 76 +23j           | -83.8     |
++---------+-------------------+-------------------+-------------------+-----------+
+| ff_cold | 430 +18j          | 431 +32j          | 259 +155j         | -70.5     |
++---------+-------------------+-------------------+-------------------+-----------+
+| ff_hot  | 147 -537j         | 129 -570j         | -14 -359j         | -69.0     |
++---------+-------------------+-------------------+-------------------+-----------+
+
+The vout term is the source resistance times the current that the bootstrap
+draws from vin_sw. At ff_hot that current behaves as a capacitance that falls
+from about 215 fF at the bottom of the swing to 165 fF at the top (a fit over
+128 samples 2 ns before phi_t falls), against a flat 173 fF at ss_cold. The
+input NMOS xmkin has vdd on its gate, and at ff_hot its threshold lies inside
+the swing, so its gate capacitance switches in over the lower half of the
+swing. Its channel charge at turn-off depends on the level for the same
+reason, and it sets most of the static HD2 at ff_hot (-66.8 dBc in the track
+value before phi_h rises).
+
+At ss_cold the opening of the switch carries most of the second harmonic.
+The held sample adds -207 +235j ppm (-70 dBc) to vhold with a moving input,
+against -78 dBc in the static step. The Ron term (vhold less vout) is near
++130j ppm (-77 dBc), so Ron alpha is not the limit there. A wider switch
+confirms it, as the next table shows.
+
+The held-sample HD2 of the variants tried in this revision is listed below,
+from 128-sample sine runs with the stand-in source. Empty cells were not run.
+
++---------------------------------------+---------+---------+---------+---------+---------+
+| variant                               | ss_cold | ss_hot  | tt      | ff_cold | ff_hot  |
+|                                       | (dBc)   | (dBc)   | (dBc)   | (dBc)   | (dBc)   |
++=======================================+=========+=========+=========+=========+=========+
+| previous cell                         | -65.3   | -74.7   | -75.5   | -68.6   | -64.9   |
++---------------------------------------+---------+---------+---------+---------+---------+
+| 90 um switch                          | -65.0   |         |         |         |         |
++---------------------------------------+---------+---------+---------+---------+---------+
+| 110 um switch                         | -64.2   |         |         |         |         |
++---------------------------------------+---------+---------+---------+---------+---------+
+| 3.1 pF boost capacitor                | -65.6   |         |         |         |         |
++---------------------------------------+---------+---------+---------+---------+---------+
+| 6 um xmkin                            | -65.0   | -69.4   | -71.2   | -67.0   | -72.8   |
++---------------------------------------+---------+---------+---------+---------+---------+
+| 6 um xmkin, 56 um switch              | -65.4   |         |         |         | -72.3   |
++---------------------------------------+---------+---------+---------+---------+---------+
+| 6 um xmkin, 60 um switch              | -65.3   |         |         |         |         |
++---------------------------------------+---------+---------+---------+---------+---------+
+| 9 um xmkin                            |         |         |         |         | -69.0   |
++---------------------------------------+---------+---------+---------+---------+---------+
+| later phi_h by two inverters, this    | -65.9   | -72.1   | -83.8   | -70.5   | -69.0   |
+| cell                                  |         |         |         |         |         |
++---------------------------------------+---------+---------+---------+---------+---------+
+| later phi_h by four inverters         | -65.7   | -70.5   |         |         | -68.8   |
++---------------------------------------+---------+---------+---------+---------+---------+
+| later phi_h by two inverters, 9 um    | -65.6   | -70.8   | -75.2   | -70.3   | -70.9   |
+| xmkin                                 |         |         |         |         |         |
++---------------------------------------+---------+---------+---------+---------+---------+
+
+A narrower xmkin removes most of the ff_hot term but costs 1.6 to 5.3 dB of
+HD2 at ss_hot, tt and ff_cold, where its falling capacitance had offset a
+delay of the other sign. The later phi_h helps at every corner except ss_hot
+and is kept. With 9 um xmkin on top of it ff_hot reaches -70.9 dBc, but
+ss_cold, the worst corner, loses 0.3 dB, so that step is not taken in this
+cell.
 
 3 Ports
 =======
@@ -210,27 +294,30 @@ below 0.93.
 
 Timing per corner is listed below. Gate fall is 90% to 10% of the track
 level in the middle of the swing, with the range over the swing in
-parentheses. Non-overlap is taken between the 50% points of phi_t and phi_h,
-the smaller of the two gaps. Gate rise is read at the bottom of the swing in
-the second track phase, from the 50% point of phi_t.
+parentheses. Both gaps are taken between the 50% points of phi_t and phi_h.
+Gate rise is read at the bottom of the swing in the second track phase, from
+the 50% point of phi_t.
 
-+---------+-------------+---------------+---------------+-----------+-------------+
-| corner  | non-overlap | gate fall     | slowest phase | gate rise | gate within |
-|         | (ps)        | (ps)          | edge, 10-90%  | to 90%    | 10 mV       |
-|         |             |               | (ps)          | (ps)      | (ns)        |
-+=========+=============+===============+===============+===========+=============+
-| ss_cold | 242         | 69 (65 to 73) | 111 (phi_t)   | 915       | 2.28        |
-+---------+-------------+---------------+---------------+-----------+-------------+
-| ss_hot  | 245         | 77 (74 to 77) | 124 (phi_t)   |           |             |
-+---------+-------------+---------------+---------------+-----------+-------------+
-| tt      | 157         | 52 (50 to 54) | 88 (phi_t)    | 485       | 1.22        |
-+---------+-------------+---------------+---------------+-----------+-------------+
-| ff_cold | 105         | 40 (36 to 41) | 62 (phi_t)    |           |             |
-+---------+-------------+---------------+---------------+-----------+-------------+
-| ff_hot  | 114         | 46 (46 to 48) | 71 (phi_t)    | 327       | 1.08        |
-+---------+-------------+---------------+---------------+-----------+-------------+
++---------+-----------+-----------+---------------+---------------+-----------+-------------+
+| corner  | phi_t     | phi_h     | gate fall     | slowest phase | gate rise | gate within |
+|         | fall to   | fall to   | (ps)          | edge, 10-90%  | to 90%    | 10 mV       |
+|         | phi_h     | phi_t     |               | (ps)          | (ps)      | (ns)        |
+|         | rise (ps) | rise (ps) |               |               |           |             |
++=========+===========+===========+===============+===============+===========+=============+
+| ss_cold | 382       | 241       | 70 (65 to 70) | 111 (phi_t)   | 914       | 2.27        |
++---------+-----------+-----------+---------------+---------------+-----------+-------------+
+| ss_hot  | 381       | 244       | 76 (72 to 77) | 124 (phi_t)   |           |             |
++---------+-----------+-----------+---------------+---------------+-----------+-------------+
+| tt      | 240       | 156       | 51 (48 to 54) | 88 (phi_t)    | 478       | 1.21        |
++---------+-----------+-----------+---------------+---------------+-----------+-------------+
+| ff_cold | 160       | 105       | 39 (37 to 42) | 62 (phi_t)    |           |             |
++---------+-----------+-----------+---------------+---------------+-----------+-------------+
+| ff_hot  | 171       | 113       | 48 (45 to 48) | 71 (phi_t)    | 328       | 1.08        |
++---------+-----------+-----------+---------------+---------------+-----------+-------------+
 
-The phase edges are those of the unchanged clock generator.
+The later phi_h added 140 ps at ss_cold and 57 ps at ff_hot to the first gap.
+The phase edges were not measured again, because the output buffers are
+unchanged and the new inverters add 1.5 um of gate to phi_t.
 
 4.4 Device voltages
 -------------------
@@ -248,9 +335,10 @@ source at the top of the swing for 160 ns.
 | ff_hot, supply ramp, top     | 1.446     | 1.441     | xmfollow, xmtop   |
 +------------------------------+-----------+-----------+-------------------+
 
-The next largest drain-source voltage at ff_cold is 1.420 V (xmenbn).
-xmenna, which reached 1.48 V before the enable NAND got its capacitor, is no
-longer among the largest.
+The later phi_h moved these figures by less than 1 mV. The next largest
+drain-source voltage is 1.422 V at ff_cold (xmenbn) and 1.407 V at ff_hot
+(xmenbp). xmenna, which reached 1.48 V before the enable NAND got its
+capacitor, is no longer among the largest.
 
 4.5 Held-sample spectrum and power
 ----------------------------------
@@ -261,58 +349,59 @@ product.
 +---------+-----------+------------+------------+------------------+------------------+
 | corner  | SFDR (dB) | HD2 (dBc)  | HD3 (dBc)  | bootstrap (uW)   | clockgen (uW)    |
 +=========+===========+============+============+==================+==================+
-| ss_cold | 65.3      | -65.3      | -81.8      | 61               | 50               |
+| ss_cold | 65.9      | -65.9      | -81.2      | 61               | 51               |
 +---------+-----------+------------+------------+------------------+------------------+
-| ss_hot  | 74.7      | -74.7      | -76.2      | 61               | 50               |
+| ss_hot  | 72.1      | -72.1      | -77.3      | 61               | 51               |
 +---------+-----------+------------+------------+------------------+------------------+
-| tt      | 72.8      | -75.5      | -72.8      | 77               | 63               |
+| tt      | 75.7      | -83.8      | -75.7      | 77               | 64               |
 +---------+-----------+------------+------------+------------------+------------------+
-| ff_cold | 68.6      | -68.6      | -73.0      | 93               | 78               |
+| ff_cold | 70.5      | -70.5      | -74.7      | 94               | 80               |
 +---------+-----------+------------+------------+------------------+------------------+
-| ff_hot  | 64.9      | -64.9      | -70.7      | 95               | 79               |
+| ff_hot  | 69.0      | -69.0      | -73.2      | 95               | 81               |
 +---------+-----------+------------+------------+------------------+------------------+
 
 Power is the mean supply current over 20 ns to 1.67 us of the sine run,
-times vdd. Against the previous cell, SFDR rose by 1.2 dB at ss_cold and
-4.7 dB at ss_hot and fell by 1.6 dB at ff_cold and 1.4 dB at ff_hot. The
-static HD2 is -68.5 dBc at ff_hot and -75.0 dBc at ff_cold. At ff_hot the
-largest part of it is already in the track value before phi_h rises. The
-input devices draw a level-dependent charge from vin_sw when phi_t falls,
-and the 114 ps to phi_h is too short for the source to restore it.
+times vdd. Against the previous cell, SFDR rose by 0.6 dB at ss_cold, 2.9 dB
+at tt, 1.9 dB at ff_cold and 4.1 dB at ff_hot, and fell by 2.6 dB at ss_hot.
+The static HD2 is -68.9 dBc at ff_hot, where the track value before phi_h
+already carries -66.8 dBc of it (section 2).
 
 4.6 Whole circuit
 -----------------
 
 The sfdr testbench was run through ``signoff sim signoff/cacfol.toml sfdr
---corner tt --samples 0`` on a copy of the project, with the buffer and bias
-of the level-shifted FVF. The results are listed below. Only tt was run with
-this cell.
+--corner tt --samples 0`` on a copy of the project, with the level-shifted
+FVF and its bias as they stand in the project. Both cells were run against
+the same buffer. The results are listed below.
 
-+---------+--------------------+--------------------+-----------+-----------+
-| corner  | SFDR, previous     | SFDR, this cell    | HD3 (dBc) | Vds, Vgs  |
-|         | cell (dB)          | (dB)               |           | max (V)   |
-+=========+====================+====================+===========+===========+
-| tt      | 62.1               | 62.5               | -64.3     | 1.32,1.32 |
-+---------+--------------------+--------------------+-----------+-----------+
++---------+--------------------+--------------------+-----------+-----------+-------------+
+| corner  | SFDR, previous     | SFDR, this cell    | HD2 (dBc) | HD3 (dBc) | Vds, Vgs    |
+|         | cell (dB)          | (dB)               |           |           | max (V)     |
++=========+====================+====================+===========+===========+=============+
+| tt      | 62.5               | 63.3               | -63.3     | -63.8     | 1.32, 1.32  |
++---------+--------------------+--------------------+-----------+-----------+-------------+
 
-SFDR is HD2-limited (-62.5 dBc). The switch path alone gives -75.5 dBc at
-tt, so most of the second harmonic comes from the buffer or from its
-interaction with the switch.
+The switch path alone gives -83.8 dBc HD2 at tt, so the second harmonic of
+the whole circuit comes from the buffer or from its interaction with the
+switch. At ss_cold the testbench stops before the sine run with either cell,
+because vcm still moves by 1.5 to 1.7 mV over the last 50 ns of the 600 ns
+start-up. With the start-up lengthened in the copy, vcm moved by 0.7 mV
+over the last 50 ns of 2 us and by 10.7 mV over the last 50 ns of 3 us, with
+either cell, so no whole-circuit figure exists at ss_cold for this cell.
 
 5 Open points
 =============
 
-With the ideal source the switch path reaches -65.3 dBc HD2 at ss_cold,
--68.6 dBc at ff_cold and -64.9 dBc at ff_hot, not -70 dBc. At ss_cold the
-remainder is mostly the delay term of Ron alpha. A wider switch or a larger
-boost capacitor would lower it, at the cost of a larger hold step. At the ff
-corners the remainder is the charge that the input devices inject into vin_sw
-when phi_t falls.
+With the ideal source the switch path reaches -65.9 dBc HD2 at ss_cold and
+-69.0 dBc at ff_hot, not -70 dBc. At ss_cold the remainder comes from the
+opening of the switch with a moving input, not from Ron alpha, and no change
+of switch width or boost capacitance tried here lowered it. At ff_hot the
+remainder is the input NMOS xmkin, whose threshold lies inside the swing. A
+9 um xmkin brings ff_hot to -70.9 dBc at a cost of 0.3 dB at ss_cold and
+1.3 dB at ss_hot. An input NMOS with a boosted gate, which stays on over the
+whole swing at every corner, is a candidate that was not tried.
 
-Bootstrap and clock generator together draw 140 uW at tt, against 110 uW.
-This revision added about 9 uW, most of it in the wider cascode pull-down,
-which also discharges part of the top plate before the top-plate PMOS turns
-off.
+Bootstrap and clock generator together draw 141 uW at tt, against 110 uW.
 
-The gate takes 0.92 ns to reach 90% at ss_cold at the bottom of the swing and
+The gate takes 0.91 ns to reach 90% at ss_cold at the bottom of the swing and
 2.3 ns to come within 10 mV.
