@@ -20,8 +20,15 @@ vss    vss  0    0
 vclk   clks 0    pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 rclk   clks clk  50
 
-* DC input at the vcm level, set after a start-up run
-vsrc   src  0    dc 0
+* The driving stage takes its level from vcm through a 100 ns filter, because
+* the bootstrap leaves the whole circuit with no operating point to read it
+* from. The filter opens at 1.45 us and holds the level, so that kicks which
+* the buffer couples into the replica never return through the input.
+vfreeze hold 0    pwl(0 1 1.45u 1 1.451u 0)
+sfreeze vcm  lvl  hold 0 freeze
+clevel  lvl  0    1p
+.model  freeze sw vt=0.5 vh=0 ron=100k roff=1e15
+bsrc   src  0    v = v(lvl)
 rsrc   src  vin  50
 
 xdut   vdd vss vin vhold clk iref vcm cacfol
@@ -36,22 +43,10 @@ xquant vhold vss cap_cmim w=8.2u l=8.2u
 * ----------------------------------------------------------------------------
 
 .control
-* the bootstrap leaves nodes with no DC path, so the whole circuit has no
-* reliable operating point, and the input level is read after a start-up run
-tran 10p 600n 0 10p
-meas tran level find v(vcm) at=599n
-meas tran level_early find v(vcm) at=549n
-let drift = abs(level - level_early)
-if drift > 0.5m
-  echo "error: vcm still moving by $&drift V at the end of start-up"
-  quit
-end
-alter vsrc dc = $&level
-
 * the replica predicts the buffer output at V(vtop), so the held value is
 * compared with it 0.5 ns before the last track phase starts
-tran 10p 800n 0 10p
-meas tran vsupply find v(vdd) at=790n
+tran 10p 1.7u 0 10p
+meas tran vsupply find v(vdd) at=1.69u
 let half = vsupply / 2
 set half = "$&half"
 meas tran track_start when v(xdut.phi_t)=$half rise=last

@@ -23,7 +23,15 @@ iref   vdd  iref pwl(0 0 20n 50u)
 vclk   clks 0    pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 rclk   clks clk  50
 
-vsrc   src  0    dc 0 sin(0 0.1 {fin})
+* The driving stage takes its level from vcm through a 100 ns filter, because
+* the bootstrap leaves the whole circuit with no operating point to read it
+* from. The filter opens at 0.95 us and holds the level, so that kicks which
+* the buffer couples into the replica never return through the input.
+vfreeze hold 0    pwl(0 1 0.95u 1 0.951u 0)
+sfreeze vcm  lvl  hold 0 freeze
+clevel  lvl  0    1p
+.model  freeze sw vt=0.5 vh=0 ron=100k roff=1e15
+bsrc   src  0    v = v(lvl) + 0.1 * sin(2 * pi * {fin} * time)
 rsrc   src  vin  50
 
 xdut   vdd vss vin vhold clk iref vcm cacfol
@@ -38,22 +46,10 @@ xquant vhold vss cap_cmim w=8.2u l=8.2u
 * ----------------------------------------------------------------------------
 
 .control
-* the bootstrap leaves nodes with no DC path, so the whole circuit has no
-* reliable operating point, and the input level is read after a start-up run
-tran 10p 600n 0 10p
-meas tran level find v(vcm) at=599n
-meas tran level_early find v(vcm) at=549n
-let drift = abs(level - level_early)
-if drift > 0.5m
-  echo "error: vcm still moving by $&drift V at the end of start-up"
-  quit
-end
-alter @vsrc[sin] = [ $&level 0.1 36.875e6 ]
-
-* 48 periods to settle, then the mean over 16 periods
-tran 10p 800n 0 10p
-meas tran isupply avg i(vdd) from=600n to=800n
-meas tran vsupply avg v(vdd) from=600n to=800n
+* 80 periods to settle, then the mean over 16 periods
+tran 10p 1.2u 0 10p
+meas tran isupply avg i(vdd) from=1u to=1.2u
+meas tran vsupply avg v(vdd) from=1u to=1.2u
 
 * a source current of the wrong sign would read as negative power, so none is printed
 if isupply < 0

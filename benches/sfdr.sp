@@ -23,9 +23,16 @@ vss    vss  0   0
 vclk   clks 0   pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 rclk   clks clk 50
 
-* the sine is moved to the V(vcm) level after a start-up run
-vsrc   src  0   dc 0 sin(0 {amp} {fin})
-rsrc   src  vin 50
+* The driving stage takes its level from vcm through a 100 ns filter, because
+* the bootstrap leaves the whole circuit with no operating point to read it
+* from. The filter opens at 1.45 us and holds the level, so that kicks which
+* the buffer couples into the replica never return through the input.
+vfreeze hold 0    pwl(0 1 1.45u 1 1.451u 0)
+sfreeze vcm  lvl  hold 0 freeze
+clevel  lvl  0    1p
+.model  freeze sw vt=0.5 vh=0 ron=100k roff=1e15
+bsrc   src  0    v = v(lvl) + {amp} * sin(2 * pi * {fin} * time)
+rsrc   src  vin  50
 
 xdut   vdd vss vin vhold clk iref vcm cacfol
 
@@ -41,21 +48,19 @@ xquant vhold vss cap_cmim w=8.2u l=8.2u
 * ----------------------------------------------------------------------------
 
 .control
-* the bootstrap leaves nodes with no DC path, so the whole circuit has no
-* reliable operating point, and the input level is read after a start-up run
-tran 10p 600n 0 10p
-meas tran level find v(vcm) at=599n
-meas tran level_early find v(vcm) at=549n
+* 1.5 us of start-up, then 128 clock periods
+tran 10p 3.1135u 0 10p
+
+* vcm carries ripple from the sink gates, so its mean over 16 clock periods
+* is compared twice before the level is held
+meas tran level_early avg v(vcm) from=1.05u to=1.25u
+meas tran level avg v(vcm) from=1.25u to=1.45u
 let drift = abs(level - level_early)
-if drift > 0.5m
-  echo "error: vcm still moving by $&drift V at the end of start-up"
+if drift > 0.1m
+  echo "error: vcm still moving by $&drift V when the level is held"
   quit
 end
-alter @vsrc[sin] = [ $&level 0.1 36.875e6 ]
 echo "vcm_v = $&level"
-
-* 600 ns of start-up, then 128 clock periods
-tran 10p 2.2135u 0 10p
 wrdata sfdr.dat v(vhold) v(xdut.phi_t)
 
 * ----------------------------------------------------------------------------

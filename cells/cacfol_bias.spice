@@ -15,6 +15,13 @@ xmbr   rtail  vbn   vss    vss  sg13_lv_nmos w=20u    l=0.5u ng=4
 xmf    vdd    iref  vbn    vss  sg13_lv_nmos w=10u    l=0.5u ng=1
 xmd    vbn    vbn   vss    vss  sg13_lv_nmos w=1u     l=0.5u ng=1
 
+* reference loop compensation
+* The follower's 2 uA puts a low pole on vbn, so the loop peaked near 100 MHz
+* and the sink copied 15 x the reference noise into the buffer's band. Ci makes
+* iref the dominant node and Rz adds the zero that damps the loop.
+xci    iref   ciz   cap_cmim w=40u l=40u                             $ 2.4 pF
+xrz    ciz    vss   vss    rppd w=1u     l=30u                       $ 7.8 kohm
+
 * cascode gate
 * Mcn runs in strong inversion at 2.7 uA and puts the sink's lower device about
 * 0.08 V (ss_cold) to 0.2 V (ff_hot) above vss.

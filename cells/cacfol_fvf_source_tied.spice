@@ -19,12 +19,19 @@ xm2   vout  g2   vdd   vdd   sg13_lv_pmos w=36u   l=0.13u ng=10   $ VSD,sat 0.23
 
 * x sits above d1 by Ils * Rls, so M1 keeps its drain-source voltage while M2
 * keeps Vtop. Ils is copied from a replica of M2 loaded by Rrep, so the shift
-* is about 0.37 V(g2) and shrinks at 1.08 V, where the sink needs the room.
-xmrep rep   rep  vdd   vdd   sg13_lv_pmos w=1.1u  l=0.13u ng=1    $ M2 at its current density
-xrrep rep   vss  vss   rppd  w=0.5u l=57u                          $ 29 kohm, about 20 uA
+* is about a third of V(g2) and shrinks at 1.08 V, where the sink needs room.
+xmrep rep   rep  srep  vdd   sg13_lv_pmos w=1.1u  l=0.13u ng=1    $ M2 at its current density
+xrsrep vdd  srep vss   rppd  w=0.5u l=11u                          $ 7 x Rsls
+xrrep rep   vss  vss   rppd  w=0.5u l=46u                          $ 23 kohm
 xcrep rep   vdd  cap_cmim w=26u l=26u                              $ filters the replica noise
-xmls  x     rep  vdd   vdd   sg13_lv_pmos w=7.7u  l=0.13u ng=7    $ 7 x replica, about 140 uA
-xrls  x     d1   vss   rppd  w=2u   l=12u                          $ 1.5 kohm, pole with M2 gate near 1 GHz
+xmls  x     rep  sls   vdd   sg13_lv_pmos w=7.7u  l=0.13u ng=7    $ 7 x replica
+xrsls vdd   sls  vss   rppd  w=3.5u l=11u                          $ 0.8 kohm, degenerates xmls for noise
+xrls  x     d1   vss   rppd  w=2u   l=12u                          $ 1.6 kohm
+
+* Shifter bypass. Without it the shifter's current noise times Rls, and Rls
+* itself, sit in series with M2's gate and reach vout near the loop's unity
+* gain. It also removes the pole of Rls with M2's gate.
+xcls  x     d1   cap_cmim w=26u l=26u                              $ 1 pF, corner near 100 MHz
 
 * ----------------------------------------------------------------------------
 * Cascoded sink

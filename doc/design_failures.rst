@@ -63,6 +63,37 @@ its fix. All runs were schematic simulations in ngspice.
    testbenches read vcm after a 600 ns start-up run and refuse to go on when
    vcm still moves by more than 0.5 mV over the last 50 ns.
 
+1.11 Noise of the bias reference loop
+   The first level-shifted cut gave 51.1 dB of SNR at ff_hot. The largest
+   term (117 uV at vout) came from the bias reference, whose follower loop
+   peaked near 100 MHz, and the 15 x sink copied it into the buffer's band.
+   A 2.4 pF capacitor with a 7.8 kohm zero resistor on iref now makes iref
+   the dominant node, and the term fell to 29 uV. Removing the vbn bypass to
+   move the poles instead raised it to 130 uV.
+
+1.12 Shifter noise in series with M2's gate
+   The shifter current noise times Rls, and Rls itself, reached vout near the
+   loop's unity gain (111 uV and 63 uV at ff_hot). A 1 pF bypass across Rls
+   and source resistors on the shifter and its replica brought them to 23 uV
+   and 20 uV. The bypass alone left SNR at 53.4 dB while the bias loop still
+   peaked.
+
+1.13 Longer M1 for static HD2
+   M1 at 0.7 um and 1.0 um, with W/L kept, gave -64.3 and -66.1 dBc of
+   static HD2 at ff_hot for twice and four times the gate area. The second
+   harmonic follows M1's drain-source voltage at the bottom of the swing
+   (-60.8 dBc at 0.27 V, -64.1 at 0.30 V, -70.2 at 0.41 V) more than its
+   length, so M1 stays at 0.5 um.
+
+1.14 Larger level shift for static HD2
+   Rls at 1.5 times gave -70.2 dBc at ff_hot, but the shift scales at every
+   corner and leaves the sink no room at ss_cold. A shift that grows faster
+   than V(g2) (a 50 kohm resistor from vdd into the replica node, Rls at
+   3.4 kohm) met -71.0 dBc at ff_hot with SNR, phase margin, bandwidth ratio
+   and power held, but held-sample SFDR at tt fell to 58.7 dB with HD2 at
+   -58.7 dBc. The cause inside the held samples was not found, and the
+   change was taken out. The static HD2 row stays unmet.
+
 2 Switch, bootstrap and clock generator
 ---------------------------------------
 
@@ -165,3 +196,28 @@ its fix. All runs were schematic simulations in ngspice.
    Each analysis opens a new plot, so a vector made after one analysis is gone
    after the next, and references by plot name shift as analyses are added.
    Values that cross analyses are kept as ngspice variables.
+
+3.3 Input level set once from a start-up run
+   The sine was moved to the vcm level read at the end of a 600 ns start-up
+   run, then started again from a new supply ramp. At ss_cold vcm had not
+   settled by then, so the input sat off the level the buffer expected. The
+   driving stage now follows vcm through a 100 ns RC filter in a single run.
+
+3.4 Start-up guard on point values of vcm
+   The first guard of the tracking driver compared vcm at two instants and
+   stopped the sfdr run at tt with a 0.19 mV difference. Most of it was
+   signal ripple that the sink gates carry into the replica, not drift. The
+   level of vin, which follows vcm through the filter, still settled by
+   0.24 mV during the first 16 samples of a record started at 1 us, and the
+   held samples showed this as a ramp with bin 1 at -60.6 dBc. The record
+   now starts at 1.5 us, and the guard compares the mean of vcm over two
+   windows of 16 clock periods before the level is held (note 3.5).
+
+3.5 Input steps returned through the level filter
+   With the level filter closed during the record, the settle testbench at
+   tt with 8 mismatch seeds gave 0.085 to 0.204 % of error. Each step of x
+   kicked the replica through the sink's cascode gate, vcm moved, and the
+   filter carried the move back to the input within the 100 ns between the
+   step and the settled sample. A bench switch now opens the filter before
+   the record and holds the level. The same seeds, with the buffer of notes
+   1.11 and 1.12, give 0.004 to 0.018 %.

@@ -58,3 +58,26 @@ of at least 20 mV and steps that alternate in sign. Trackbw fails when the gain
 does not fall by 3 dB within the tones. The ``--plot`` option of sfdr writes a
 600 by 400 pixel spectrum in dBFS, where full scale is a sine of amplitude
 ``--amplitude``. A relative plot name is placed in the run folder as well.
+
+2 Testbench drive
+-----------------
+
+The bootstrap leaves nodes with no DC path, so the whole circuit has no
+operating point, and every whole-circuit testbench starts from a 20 ns supply
+and reference ramp with the clock running. The driving stage takes its level
+from vcm through a 100 kohm, 1 pF filter and a bench switch that opens before
+the record and holds the level from then on. Without the hold, the steps and
+the sine would kick the replica through the sink gates and return to the input
+through the filter. Each testbench compares the mean of vcm over two windows
+of 16 clock periods before the hold and stops without a figure when they
+differ by more than 0.1 mV. The times are listed in the following table.
+
+=========  =============  ===============  ==============================================
+Testbench  Level held at  Guard windows    Record
+=========  =============  ===============  ==============================================
+sfdr       1.45 us        1.05 to 1.45 us  last 128 held samples, from 1.51 us
+settle     1.45 us        1.05 to 1.45 us  steps at 1534.5 and 1634.5 ns, 3.25 ns into hold
+trackbw    1.45 us        1.05 to 1.45 us  clock held in track from 1.5 us, last 100 ns
+power      0.95 us        none             mean supply current from 1.0 to 1.2 us
+offset     1.45 us        none             last held sample before 1.7 us
+=========  =============  ===============  ==============================================
