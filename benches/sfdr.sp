@@ -51,10 +51,10 @@ xquant vhold vss cap_cmim w=8.2u l=8.2u
 * 1.5 us of start-up, then 128 clock periods
 tran 10p 3.1135u 0 10p
 
-* vcm carries ripple from the sink gates, so its mean over 16 clock periods
-* is compared twice before the level is held
-meas tran level_early avg v(vcm) from=1.05u to=1.25u
-meas tran level avg v(vcm) from=1.25u to=1.45u
+* vcm carries signal ripple from the sink gates, so its mean is compared over
+* two windows of 6 sine periods (13 clock periods) before the level is held
+meas tran level_early avg v(vcm) from=1.12458u to=1.28729u
+meas tran level avg v(vcm) from=1.28729u to=1.45u
 let drift = abs(level - level_early)
 if drift > 0.1m
   echo "error: vcm still moving by $&drift V when the level is held"

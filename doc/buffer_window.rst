@@ -255,17 +255,13 @@ faster than V(g2) gives M1 that room at ff_hot and met the row (-71.0 dBc),
 but it lowered the SFDR of held samples at tt to 58.7 dB, against 62.7 dB
 without it, so it was not kept (section 8).
 
-Linearity in continuous track comes from a transient of the same bias, buffer
-and load with the switch held on, 128 samples of vhold at 80 MS/s after 200
-ns, with a 36.875 MHz 0.1 V input, in a deck outside the project. Two terms
-set the track HD2. The static term is the one above. The dynamic term comes
-from node x, which swings about 12 mV to drive M2 with the load current and
-carries a second harmonic 26 dB below that. The harmonic voltage on Cx and the
-parasitic capacitance on d1 draws current through M1, and that current moves
-VSG1 by the current over G. The harmonic falls with more VSD2 margin, so Vtop
-is not made smaller to favour M1. The continuous-track deck has not been rerun
-since the shifter gained its bypass and source resistors. Its last figures,
-with the earlier shifter, were -56.3 dBc (ss_hot) to -64.1 dBc (ff_cold).
+Dynamic linearity is judged on held samples by the sfdr bench, whose figures
+are in the README. Two terms set the buffer's share of HD2 in track. The
+static term is the one above. The dynamic term comes from node x, which swings
+by some 12 mV to drive M2 with the load current and carries a second harmonic.
+The harmonic voltage on Cx and on the parasitic capacitance of d1 draws
+current through M1, and that current moves VSG1 by the current over G. The
+harmonic falls with more VSD2 margin, so Vtop is not made smaller to favour M1.
 
 5 Loop and bandwidth ratio
 --------------------------
@@ -429,16 +425,15 @@ The benches run from the project root, one corner at a time, for example
 ``signoff sim signoff/cacfol.toml window --corner ff_hot``. The window bench
 gives the operating point, headroom and static linearity, the noise bench the
 SNR estimate, and the loop and bwratio benches the last section's figures.
-The continuous-track figures come from a deck outside the project. All figures
-above are on schematic transistors with estimated wire loads.
+All figures above are on schematic transistors with estimated wire loads.
 
 8 Design notes
 --------------
 
 - With M1 at L = 0.13 um the static HD2 was -47 to -56 dBc at tt. L = 0.5 um
   brought gds1/G near 1 %.
-- The plain follower with M2 at 36 um by 0.25 um reached only -39 dBc in
-  continuous track at tt, although its static HD2 was -75.7 dBc. M2 had
+- The plain follower with M2 at 36 um by 0.25 um reached only -39 dBc of
+  HD2 with the switch held on at tt, although its static HD2 was -75.7 dBc. M2 had
   0.30 V across it at a VSD,sat of 0.31 V, so node x carried a second
   harmonic 13 dB below its 26 mV swing, and Cx turned it into M1 current.
   A larger Vtop put M1 near triode instead (static HD2 -53 dBc at Vtop

@@ -37,7 +37,7 @@ its fix. All runs were schematic simulations in ngspice.
    capacitors of 1.35 pF on vbn and vcn brought it to 0.66 %.
 
 1.7 Plain follower with no headroom window
-   In the continuous-track deck HD2 of vhold was -39 dBc at tt and stayed
+   In a scratch deck with the switch held on, HD2 of vhold was -39 dBc at tt and stayed
    near -53 dBc for every Vtop, at 9.2 MHz as at 37 MHz and at a 1.5 V
    supply, while the static transfer gave -75 dBc. M2 sat at a VSD of
    0.295 V against a saturation voltage of 0.312 V, so node x carried a
@@ -211,7 +211,10 @@ its fix. All runs were schematic simulations in ngspice.
    0.24 mV during the first 16 samples of a record started at 1 us, and the
    held samples showed this as a ramp with bin 1 at -60.6 dBc. The record
    now starts at 1.5 us, and the guard compares the mean of vcm over two
-   windows of 16 clock periods before the level is held (note 3.5).
+   windows before the level is held (note 3.5). Windows of 16 clock periods
+   still stopped the run at ss_hot with 117 uV, which a saved trace showed
+   to be signal ripple again. Windows of 6 sine periods (13 clock periods)
+   read 4.6 uV on the same trace.
 
 3.5 Input steps returned through the level filter
    With the level filter closed during the record, the settle testbench at

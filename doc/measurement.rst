@@ -69,13 +69,15 @@ from vcm through a 100 kohm, 1 pF filter and a bench switch that opens before
 the record and holds the level from then on. Without the hold, the steps and
 the sine would kick the replica through the sink gates and return to the input
 through the filter. Each testbench compares the mean of vcm over two windows
-of 16 clock periods before the hold and stops without a figure when they
-differ by more than 0.1 mV. The times are listed in the following table.
+before the hold and stops without a figure when they differ by more than
+0.1 mV. The windows are 16 clock periods long, or 6 periods of the sine
+(13 clock periods) in the sfdr testbench, because vcm carries the signal
+from the sink gates and a window of part periods reads it as drift. The times are listed in the following table.
 
 =========  =============  ===============  ==============================================
 Testbench  Level held at  Guard windows    Record
 =========  =============  ===============  ==============================================
-sfdr       1.45 us        1.05 to 1.45 us  last 128 held samples, from 1.51 us
+sfdr       1.45 us        1.12 to 1.45 us  last 128 held samples, from 1.51 us
 settle     1.45 us        1.05 to 1.45 us  steps at 1534.5 and 1634.5 ns, 3.25 ns into hold
 trackbw    1.45 us        1.05 to 1.45 us  clock held in track from 1.5 us, last 100 ns
 power      0.95 us        none             mean supply current from 1.0 to 1.2 us
