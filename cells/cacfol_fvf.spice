@@ -10,7 +10,7 @@
 
 * M1 has its own n-well on vin, so the loop sees gm + gmb
 xm1   d1    vin  vout  vin   sg13_lv_pmos w=600u  l=0.5u  ng=104  $ G near 11 mS at 650 uA, weak inversion
-xm2   vout  g2   vdd   vdd   sg13_lv_pmos w=36u   l=0.13u ng=10   $ VSD,sat 0.23 V, small gate for the shifter pole
+xm2   vout  g2   vdd   vdd   sg13_lv_pmos w=72u   l=0.13u ng=12   $ low overdrive, so x dips less at track start
 
 * ----------------------------------------------------------------------------
 * Level shifter
@@ -18,19 +18,19 @@ xm2   vout  g2   vdd   vdd   sg13_lv_pmos w=36u   l=0.13u ng=10   $ VSD,sat 0.23
 
 * x sits above d1 by Ils * Rls, so M1 keeps its drain-source voltage while M2
 * keeps Vtop. Ils is copied from a replica of M2 loaded by Rrep, so the shift
-* is about a third of V(g2) and shrinks at 1.08 V, where the sink needs room.
-xmrep rep   rep  srep  vdd   sg13_lv_pmos w=1.1u  l=0.13u ng=1    $ M2 at its current density
-xrsrep vdd  srep vss   rppd  w=0.5u l=11u                          $ 7 x Rsls
-xrrep rep   vss  vss   rppd  w=0.5u l=46u                          $ 23 kohm
+* follows V(g2) and shrinks at 1.08 V, where the sink needs room.
+xmrep rep   rep  srep  vdd   sg13_lv_pmos w=2.2u  l=0.13u ng=1    $ M2's gate-source voltage, about 40 uA
+xrsrep vdd  srep vss   rppd  w=1u   l=11u                          $ 3.5 x Rsls
+xrrep rep   vss  vss   rppd  w=1u   l=46u                          $ 12 kohm
 xcrep rep   vdd  cap_cmim w=26u l=26u                              $ filters the replica noise
-xmls  x     rep  sls   vdd   sg13_lv_pmos w=7.7u  l=0.13u ng=7    $ 7 x replica
+xmls  x     rep  sls   vdd   sg13_lv_pmos w=7.7u  l=0.13u ng=7    $ 3.5 x replica
 xrsls vdd   sls  vss   rppd  w=3.5u l=11u                          $ 0.8 kohm, degenerates xmls for noise
-xrls  x     d1   vss   rppd  w=2u   l=12u                          $ 1.6 kohm
+xrls  x     d1   vss   rppd  w=2u   l=16u                          $ 2.1 kohm
 
 * Shifter bypass. Without it the shifter's current noise times Rls, and Rls
 * itself, sit in series with M2's gate and reach vout near the loop's unity
 * gain. It also removes the pole of Rls with M2's gate.
-xcls  x     d1   cap_cmim w=26u l=26u                              $ 1 pF, corner near 100 MHz
+xcls  x     d1   cap_cmim w=36u l=36u                              $ 1.9 pF, corner near 40 MHz
 
 * ----------------------------------------------------------------------------
 * Cascoded sink
@@ -46,7 +46,7 @@ xmb   tail  vbn  vss   vss   sg13_lv_nmos w=300u  l=0.5u  ng=60
 
 * Cx sits on d1, where M1 integrates. Returned to vdd so that M2's gate follows
 * supply ripple.
-xcx   d1    vdd  cap_cmim w=40u l=40u                              $ 2.4 pF
+xcx   d1    vdd  cap_cmim w=44u l=44u                              $ 2.9 pF, for the larger gm2
 * x swings at each track start and couples through the sink's gate
 * capacitance into vbn and vcn, whose drivers recover in tens of ns
 xcbn  vbn   vss  cap_cmim w=30u l=30u

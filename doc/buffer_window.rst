@@ -21,9 +21,9 @@ to 0.33 V) need with 0.13 V of margin each. The shifter is the level-shifted
 follower of Bandwidth Extension of Voltage Follower using DTMOS transistor,
 section II, with a resistor and a current source in place of the follower M3,
 because a PMOS follower's VSG would leave the sink no room at 1.08 V. Ils is
-copied from a replica of M2 loaded by Rrep, so the shift is about a third of
-V(g2). It is 0.15 V at ss_cold and 0.26 V at ff_hot, which follows the room
-above the sink. A cap_cmim of 1 pF across Rls keeps the shifter's noise and
+copied from a replica of M2 loaded by Rrep, so the shift follows V(g2). It is
+0.19 V at ss_cold and 0.33 V at ff_hot, which follows the room above the
+sink. A cap_cmim of 1.9 pF across Rls keeps the shifter's noise and
 Rls out of M2's gate, and both shifter devices carry source resistors in the
 ratio of the mirror.
 
@@ -39,20 +39,20 @@ The sizes are given in the following table.
      - W 600 um, L 0.5 um, 104 fingers
      - gate-body follower, G near 11 mS at tt
    * - M2 (xm2)
-     - W 36 um, L 0.13 um, 10 fingers
-     - shunt device, VSD,sat 0.20 to 0.25 V, small gate capacitance
+     - W 72 um, L 0.13 um, 12 fingers
+     - shunt device, VSD,sat 0.16 to 0.21 V, low overdrive for the track-start step
    * - shifter source (xmls, xrsls)
      - W 7.7 um, L 0.13 um, 7 fingers; rppd W 3.5 um, L 11 um, about 0.8 kohm
-     - 7 x replica, Ils 84 uA (ss_cold) to 178 uA (ff_hot)
+     - 3.5 x replica, Ils 81 uA (ss_cold) to 172 uA (ff_hot)
    * - shifter resistor (xrls)
-     - rppd W 2 um, L 12 um, about 1.6 kohm
+     - rppd W 2 um, L 16 um, about 2.1 kohm
      - Vshift = Ils x Rls
    * - shifter bypass (xcls)
-     - cap_cmim 26 um x 26 um, 1 pF, x to d1
-     - shunts Rls above about 100 MHz
+     - cap_cmim 36 um x 36 um, 1.9 pF, x to d1
+     - shunts Rls above about 40 MHz
    * - replica (xmrep, xrsrep, xrrep)
-     - W 1.1 um, L 0.13 um; rppd W 0.5 um, L 11 um and L 46 um
-     - M2 at its current density, Ils proportional to V(g2)
+     - W 2.2 um, L 0.13 um; rppd W 1 um, L 11 um and L 46 um
+     - M2's VSG at 25 to 53 uA, Ils proportional to V(g2)
    * - xcrep
      - cap_cmim 26 um x 26 um, 1 pF, rep to vdd
      - filters the replica and Rrep noise
@@ -60,7 +60,7 @@ The sizes are given in the following table.
      - W 300 um, L 0.5 um, 60 fingers each
      - Ib + Ils = 15 x iref
    * - Cx (xcx)
-     - cap_cmim 40 um x 40 um, 2.4 pF, d1 to vdd
+     - cap_cmim 44 um x 44 um, 2.9 pF, d1 to vdd
      - loop compensation
    * - wire loads
      - 20 fF on d1, 30 fF on vout
@@ -100,53 +100,53 @@ includes iref. The shift is V(x) - V(d1).
      - Supply (uA)
    * - tt
      - 0.403
-     - 0.420
-     - 0.377
-     - 613
-     - 11.01
-     - 0.245
-     - 0.202
-     - 830
+     - 0.419
+     - 0.378
+     - 618
+     - 11.05
+     - 0.246
+     - 0.259
+     - 849
    * - ss_hot
      - 0.239
-     - 0.452
-     - 0.389
-     - 631
-     - 9.96
+     - 0.451
+     - 0.390
+     - 642
+     - 10.06
      - 0.269
-     - 0.160
-     - 805
+     - 0.206
+     - 826
    * - ss_cold
      - 0.210
-     - 0.429
-     - 0.441
-     - 617
-     - 12.73
-     - 0.230
-     - 0.146
-     - 782
+     - 0.428
+     - 0.442
+     - 624
+     - 12.81
+     - 0.231
+     - 0.186
+     - 798
    * - ff_cold
      - 0.579
      - 0.382
-     - 0.359
-     - 576
-     - 12.35
+     - 0.360
+     - 580
+     - 12.42
      - 0.223
-     - 0.243
-     - 844
+     - 0.313
+     - 869
    * - ff_hot
      - 0.620
      - 0.396
-     - 0.303
-     - 578
-     - 9.58
+     - 0.304
+     - 583
+     - 9.64
      - 0.258
-     - 0.256
-     - 854
+     - 0.330
+     - 880
 
-At tt the bias block and buffer draw 830 uA (0.996 mW) including iref, of
-which the shifter takes 146 uA (127 uA in xmls, 19 uA in the replica). G at
-ss_hot is 9.96 mS. The input current at ss_hot is 149 nA out of vin. Note that
+At tt the bias block and buffer draw 849 uA (1.019 mW) including iref, of
+which the shifter takes 161 uA (123 uA in xmls, 38 uA in the replica). G at
+ss_hot is 10.06 mS. The input current at ss_hot is 153 nA out of vin. Note that
 vcm falls to 0.21 V at ss_cold, so the input swings down to 0.11 V there.
 
 3 Headroom window
@@ -169,45 +169,47 @@ following table, all in volts.
      - VSG2 bottom
      - VSG2 top
    * - tt
-     - 0.319
-     - 0.321
-     - 0.345
+     - 0.303
+     - 0.320
+     - 0.364
      - 0.136
-     - 0.636
-     - 0.652
+     - 0.562
+     - 0.576
    * - ss_hot
-     - 0.296
-     - 0.354
-     - 0.217
-     - 0.133
-     - 0.687
-     - 0.702
-   * - ss_cold
-     - 0.346
-     - 0.330
-     - 0.189
-     - 0.074
-     - 0.729
-     - 0.745
-   * - ff_cold
-     - 0.350
-     - 0.283
-     - 0.471
-     - 0.125
-     - 0.589
+     - 0.262
+     - 0.352
+     - 0.254
+     - 0.139
      - 0.606
+     - 0.620
+   * - ss_cold
+     - 0.319
+     - 0.329
+     - 0.219
+     - 0.075
+     - 0.661
+     - 0.675
+   * - ff_cold
+     - 0.356
+     - 0.283
+     - 0.468
+     - 0.125
+     - 0.524
+     - 0.538
    * - ff_hot
-     - 0.291
-     - 0.297
-     - 0.516
+     - 0.289
+     - 0.296
+     - 0.521
      - 0.200
-     - 0.530
-     - 0.546
+     - 0.454
+     - 0.468
 
-M1 keeps at least 0.29 V at the bottom of the swing and M2 at least 0.28 V at
-the top, against VSD,sat of 0.12 to 0.17 V (M1) and 0.20 to 0.25 V (M2). The
-sink is the tight part at 1.08 V. At ss_hot its cascode keeps only about
-0.08 V, which drops the loop gain to 21.8 dB (34.1 dB at tt).
+M1 keeps at least 0.26 V at the bottom of the swing and M2 at least 0.28 V at
+the top, against VSD,sat of 0.12 to 0.17 V (M1) and 0.16 to 0.21 V (M2). The
+sink is the tight part at 1.08 V. At ss_hot its cascode keeps about 0.12 V
+at the top of the swing, and the loop gain is 29.6 dB there (36.4 dB at tt).
+The shift is kept this small at the ss corners on purpose, because a lower d1
+costs held-sample SFDR there (section 4) more than static HD2 gains.
 
 4 Linearity
 -----------
@@ -216,7 +218,7 @@ Static linearity comes from the window bench. The DC transfer is sampled at 64
 points of one period of a 0.1 V sine around vcm, and HD2 and HD3 are the
 second and third DFT bins against the first. The results are given in the
 table below. The project's row on static HD2 (-70 dBc at most) is judged at
-ff_hot only, and it is missed there (-62.9 dBc).
+ff_hot only, and it is missed there (-62.4 dBc).
 
 .. list-table::
    :header-rows: 1
@@ -226,24 +228,24 @@ ff_hot only, and it is missed there (-62.9 dBc).
      - Static HD3 (dBc)
      - Static gain
    * - tt
-     - -63.8
-     - -81.7
+     - -62.6
+     - -81.1
      - 0.989
    * - ss_hot
-     - -64.4
-     - -77.2
+     - -59.7
+     - -75.6
      - 0.986
    * - ss_cold
-     - -65.3
-     - -82.5
+     - -63.1
+     - -82.1
      - 0.988
    * - ff_cold
-     - -65.4
-     - -83.9
+     - -65.3
+     - -84.9
      - 0.990
    * - ff_hot
-     - -62.9
-     - -78.1
+     - -62.4
+     - -78.5
      - 0.989
 
 Static HD2 is set by M1's output conductance, which changes as VSD1 swings by
@@ -255,13 +257,58 @@ faster than V(g2) gives M1 that room at ff_hot and met the row (-71.0 dBc),
 but it lowered the SFDR of held samples at tt to 58.7 dB, against 62.7 dB
 without it, so it was not kept (section 8).
 
-Dynamic linearity is judged on held samples by the sfdr bench, whose figures
-are in the README. Two terms set the buffer's share of HD2 in track. The
-static term is the one above. The dynamic term comes from node x, which swings
-by some 12 mV to drive M2 with the load current and carries a second harmonic.
-The harmonic voltage on Cx and on the parasitic capacitance of d1 draws
-current through M1, and that current moves VSG1 by the current over G. The
-harmonic falls with more VSD2 margin, so Vtop is not made smaller to favour M1.
+Dynamic linearity is judged on held samples by the sfdr bench. Three terms
+set the buffer's share of HD2. The static term is the one above. The x-node
+term comes from M2's output conductance, which rises by half over the swing
+at ss_hot, so node x carries a second harmonic (-48 dBc of the input at
+low frequency) that Cx and the capacitance of d1 turn into M1 current. The
+third term is the recovery at each track start. Near Nyquist the hold
+capacitor pulls vout by up to 0.2 V, M2 must supply the recharge current,
+and with M2 at 36 um x dips by about 0.1 V and takes d1 with it, so the sink
+cascode falls to about 0.05 V at ss_hot.
+
+The terms were separated in scratch decks at ss_hot, with the switch held on
+for the track figures and the sfdr deck for held samples. With M2 at 36 um,
+track HD2 of vout was -62.8 dBc, the static term (-64.3 dBc) in phase with
+the signal and the x-node term (about -65.5 dBc) in quadrature. With M2
+replaced by a linear source the quadrature term vanished, and halving Cx
+moved the track figure by only 0.6 dB. Held samples did not follow the track
+figure. Rls at 16 um lowered d1 by 0.05 V, took static HD2 to -75.4 dBc and
+track HD2 to -64.1 dBc, and yet held SFDR fell from 57.3 to 55.9 dB. An
+ideal source gave 66.2 dB behind 5 ohm and 63.1 dB behind 50 ohm, so the
+buffer took some 6 to 9 dB of the held figure, mostly through the track-start
+term. M2 at 72 um needs less gate drive for the recharge current, and with d1
+kept near its old level it raised held SFDR at ss_hot to 62.5 dB, although
+static HD2 at ss_hot is now worse (-59.7 dBc). The held results are given in
+the following table (sfdr bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M2 36 um (dB)
+     - M2 72 um (dB)
+     - HD2, M2 72 um (dBc)
+   * - tt
+     - 62.6
+     - 65.4
+     - -65.4
+   * - ss_hot
+     - 57.3
+     - 62.5
+     - -62.5
+   * - ss_cold
+     - 57.5
+     - 61.1
+     - -61.1
+   * - ff_cold
+     - 63.9
+     - 65.8
+     - -65.8
+   * - ff_hot
+     - 64.4
+     - 68.1
+     - -68.1
 
 5 Loop and bandwidth ratio
 --------------------------
@@ -279,41 +326,42 @@ table, with the unity-gain frequency of the track loop.
      - Unity gain, track (MHz)
      - Loop gain (dB)
    * - tt
-     - 64.6
-     - 77.2
-     - 210.2
-     - 34.1
+     - 60.8
+     - 74.3
+     - 234.9
+     - 36.4
    * - ss_hot
-     - 74.8
-     - 86.4
-     - 165.6
-     - 21.8
+     - 64.6
+     - 77.9
+     - 197.4
+     - 29.6
    * - ss_cold
-     - 69.7
-     - 81.8
-     - 211.5
-     - 27.9
+     - 63.9
+     - 77.2
+     - 242.7
+     - 31.8
    * - ff_cold
-     - 64.0
-     - 76.1
-     - 246.8
-     - 35.0
+     - 60.2
+     - 73.3
+     - 275.1
+     - 36.9
    * - ff_hot
-     - 63.2
-     - 75.8
-     - 208.9
-     - 33.4
+     - 60.3
+     - 73.5
+     - 228.8
+     - 34.3
 
-The lowest track margin over the 8 mismatch seeds is 62.7 deg at ff_hot. The
+Over 8 mismatch seeds at tt the track margin spans 60.1 to 61.2 deg. M2 at
+72 um has a larger gm2, which Cx at 2.9 pF offsets. The
 bypass across Rls removed the pole of Rls with M2's gate, which had cost a few
 degrees at the track unity-gain frequency. A copy of bias and buffer started
 from a 1 us supply ramp settles to the operating point at every corner (supply
-current 782 to 854 uA, Vtop 0.38 to 0.45 V, 1 us after the ramp).
+current 798 to 880 uA, Vtop 0.38 to 0.45 V, 1 us after the ramp).
 
 The bwratio bench compares cacfol_fvf with cacfol_fvf_source_tied at equal
-sizes, Cx, Ib and input level. At tt the gate-body buffer reaches 593.6 MHz
-and the source-tied one 479.0 MHz, a ratio of 1.24 with gmb/gm = 0.245.
-Driven to the same output level, the ratio is 1.23.
+sizes, Cx, Ib and input level. At tt the gate-body buffer reaches 597.6 MHz
+and the source-tied one 489.5 MHz, a ratio of 1.22 with gmb/gm = 0.246.
+Driven to the same output level, the ratio is 1.22.
 
 6 Noise
 -------
@@ -331,23 +379,23 @@ estimate is given per corner in the following table, with a 0.1 V signal.
      - Noise (uV rms)
      - kT/C (uV rms)
    * - tt
-     - 58.68
-     - 81.9
+     - 58.55
+     - 83.0
      - 44.4
    * - ss_hot
-     - 58.72
-     - 81.3
+     - 58.47
+     - 83.6
      - 46.3
    * - ss_cold
-     - 60.36
-     - 67.3
+     - 60.14
+     - 69.0
      - 37.3
    * - ff_cold
-     - 59.12
-     - 77.7
+     - 59.01
+     - 78.7
      - 41.2
    * - ff_hot
-     - 57.37
+     - 57.36
      - 95.2
      - 51.1
 
@@ -356,8 +404,10 @@ argument of 1, which puts each device's integrated noise in the noise2 plot.
 The per-device total rows of the PSP devices there do not add up to the
 total, so each device's share is taken as the root sum of squares of its own
 source rows (channel thermal, induced gate, flicker), which does. The shares
-at ff_hot, where the estimate is worst, are given in the table below, before
-and after the changes to the shifter and the reference loop.
+at ff_hot, where the estimate is worst, are given in the table below for M2
+at 36 um, before and after the changes to the shifter and the reference
+loop. M2 at 72 um raised the total at ff_hot to 101.1 uV through its larger
+gm2. The bypass at 1.9 pF and Cx at 2.9 pF brought it back to 95.2 uV.
 
 .. list-table::
    :header-rows: 1
@@ -426,6 +476,9 @@ The benches run from the project root, one corner at a time, for example
 gives the operating point, headroom and static linearity, the noise bench the
 SNR estimate, and the loop and bwratio benches the last section's figures.
 All figures above are on schematic transistors with estimated wire loads.
+Each table names its bench, and every figure in it is from that bench at the
+corner of its row, run with ``signoff sim`` on the schematic. Scratch-deck
+figures are marked as such in the text.
 
 8 Design notes
 --------------
@@ -457,7 +510,24 @@ All figures above are on schematic transistors with estimated wire loads.
   Static HD2 at ff_hot reached -71.0 dBc and every other row run held, but
   the SFDR of held samples at tt fell to 58.7 dB (HD2 -58.7 dBc). With the
   same bias and bypass and no offset it is 62.7 dB, so the offset was taken
-  out. Its cause in the held samples has not been found.
+  out. The offset lowered d1 at tt, and a lower d1 also cost held SFDR at
+  ss_hot with M2 at 36 um (next note), so the sink's room during the
+  track-start dip is the likely cause. That variant was not rerun.
+- With M2 at 36 um, Rls at 16 um took static HD2 at ss_hot to -75.4 dBc
+  but held SFDR there to 55.9 dB (57.3 dB before), because d1 sat 0.05 V
+  lower when x dipped at track start.
+- M2 at 56 um by 0.2 um lowered VSG2 by 18 mV, and with it VSD1, so static
+  HD2 at ss_hot fell to -61.9 dBc, while x kept its harmonic. M2 stays at
+  0.13 um.
+- M2 at 72 um with the replica, xmls and their resistors all doubled doubled
+  Ils, which left 525 uA of Ib at ss_hot and gave 59.0 dB of held SFDR. xmls
+  now stays at 7.7 um and Rls sets the shift.
+- M2 at 72 um with Rls at 18 um gave 61.4 dB at ss_hot but 59.9 dB at
+  ss_cold. Rls at 16 um leaves d1 0.02 V higher at ss_cold (61.1 dB).
+- The resistor into the replica node was tried again with M2 at 72 um (26
+  to 80 kohm, Rls up to 3.7 kohm, window bench only). It cut the shift at
+  ss_cold but raised it at ff_hot by only 0.01 to 0.02 V, so static HD2 at
+  ff_hot stayed near -66 dBc.
 - With the reference loop compensated, a follower load of 10 uA in place of
   2 uA left the noise of the follower and its load at vout at 35 uV rms. The zero
   from Rz brought it to 17 uV.

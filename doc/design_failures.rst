@@ -94,6 +94,38 @@ its fix. All runs were schematic simulations in ngspice.
    -58.7 dBc. The cause inside the held samples was not found, and the
    change was taken out. The static HD2 row stays unmet.
 
+1.15 Held SFDR at the slow corners with the 36 um M2
+   With M2 at 36 um the held samples gave 57.3 dB at ss_hot and 57.5 dB at
+   ss_cold, although the buffer's static and track HD2 were near -63 dBc.
+   Near Nyquist the hold capacitor pulls vout by up to 0.2 V at track start,
+   M2 must supply the recharge, x dips by about 0.11 V and drags d1 down,
+   and the sink's cascode falls to about 0.05 V. M2's output conductance
+   also rises from 0.32 to 0.48 mS over the swing and puts a quadrature
+   harmonic on x. M2 at 72 um with the shift retuned (Rls 2.1 kohm) and d1
+   kept at its old level gives 62.5 dB at ss_hot and 61.1 dB at ss_cold.
+
+1.16 Larger shift with the 36 um M2
+   Rls at 16 um with the narrow M2 brought static HD2 at ss_hot to
+   -75.4 dBc, but held SFDR in a scratch deck fell from 57.3 to 55.9 dB,
+   because d1 sat 0.05 V lower and the sink had no room when x dipped at
+   track start. M2 was widened first, and d1 kept where it was.
+
+1.17 Longer M2
+   M2 at 56 um by 0.2 um has a lower threshold, which cut VSG2 by 18 mV and
+   VSD1 with it (static HD2 -61.9 dBc at ss_hot), and x kept its harmonic.
+   M2 stays at 0.13 um.
+
+1.18 Wide M2 with the whole shifter doubled
+   Doubling the shifter with M2 took about 100 uA of Ils from Ib (525 uA
+   left at ss_hot), and held SFDR was 59.0 dB in a scratch deck. The shifter
+   source stays at 7.7 um and the shift is set by Rls.
+
+1.19 Wide M2 with the first bypass and Cx
+   With the 1 pF bypass and 2.4 pF Cx the wider M2's larger gm brought SNR
+   at ff_hot to 56.85 dB. A 1.9 pF bypass and 2.9 pF Cx give 57.36 dB and
+   bring the track phase margin back above 60 deg. With Rls at 18 um, d1 was
+   too low at ss_cold (59.9 dB), so Rls is 16 um.
+
 2 Switch, bootstrap and clock generator
 ---------------------------------------
 
