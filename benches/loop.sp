@@ -63,6 +63,9 @@ xhold_r vhold_r vss                                 cacfol_hold_cap
 * ----------------------------------------------------------------------------
 
 .control
+* at ss_cold the default 100 iterations end gmin stepping early and ngspice
+* falls back to a transient operating point; 500 reach the same point directly
+option itl1=500
 op
 let level_t = v(vcm_t)
 let level_h = v(vcm_h)

@@ -280,7 +280,8 @@ buffer took some 6 to 9 dB of the held figure, mostly through the track-start
 term. M2 at 72 um needs less gate drive for the recharge current, and with d1
 kept near its old level it raised held SFDR at ss_hot to 62.5 dB, although
 static HD2 at ss_hot is now worse (-59.7 dBc). The held results are given in
-the following table (sfdr bench, schematic).
+the following table (``signoff sim signoff/cacfol.toml sfdr --corner C`` for each
+corner, schematic).
 
 .. list-table::
    :header-rows: 1

@@ -256,3 +256,12 @@ its fix. All runs were schematic simulations in ngspice.
    step and the settled sample. A bench switch now opens the filter before
    the record and holds the level. The same seeds, with the buffer of notes
    1.11 and 1.12, give 0.004 to 0.018 %.
+
+3.6 Operating point of the loop bench at ss_cold
+   With the 72 um M2 the loop bench at ss_cold found no operating point by
+   gmin or source stepping within ngspice's default 100 iterations, and
+   fell back to a transient operating point, which signoff notes as a node
+   that may float. With 500 iterations, dynamic gmin stepping reaches the
+   operating point directly, and the phase margins are the same (63.86 deg
+   track, 77.20 deg hold, ``signoff sim signoff/cacfol.toml loop --corner
+   ss_cold``, schematic).

@@ -117,8 +117,10 @@ outcome.
        follower gave -39 dBc because M2 sat at the edge of triode and the
        window could not hold both devices (design failures, note 1.7). The
        level-shifted follower that the plan names as fallback replaced it.
-       Its static HD2 at ff_hot is -64 dBc, so the static row is listed as
-       unmet.
+       Its static HD2 at ff_hot is -62.4 dBc after three recorded attempts
+       (design failures, notes 1.13, 1.14 and 1.16), so the static row is
+       listed as unmet. The SFDR of held samples meets 60 dB at every corner
+       (61.1 dB worst, ss_cold, schematic) since M2 was widened to 72 um.
      - window bench, row buffer_static_hd2 at ff_hot; sfdr bench at every
        corner
    * - 12

@@ -21,7 +21,43 @@ non-overlapping track and hold phases. The product has no logic and no trim.
 
 ## 1 Results
 
-RESULTS_TABLE
+All figures come from one run, `signoff run -j 8 signoff/cacfol.toml` on
+commit 1a0a980 (2026-12-25), on the schematic with estimated wire loads;
+the core is not drawn yet, so nothing here is from an extracted layout or from
+the model. Corners are tt, ss_hot, ss_cold, ff_cold and ff_hot; rows marked
+with seeds also ran 8 mismatch samples at tt. The worst value is given with
+where it fell.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| SNDR of held samples, 0.2 Vpp at 36.875 MHz, 80 MS/s (function_tt) | at least 50 dB | 64.88 dB | tt | met, schematic |
+| held samples reproduce the sine, every corner (function) | at least 40 dB | 60.45 dB | ss_cold | met, schematic |
+| SFDR of held samples (sfdr) | at least 60 dB | 61.12 dB | ss_cold | met, schematic |
+| SFDR of held samples, stretch | at least 66 dB | 61.12 dB | ss_cold | missed stretch, schematic |
+| SNR, .noise and kT/C (snr) | at least 57 dB | 57.36 dB | ff_hot | met, schematic |
+| track-mode bandwidth into the hold capacitor (track_bw) | at least 250 MHz | 474.7 MHz | ss_hot | met, schematic |
+| error after a 0.2 V step, end of track (settling) | at most 0.1 % | 0.033 % | tt, 8 seeds | met, schematic |
+| loop phase margin in track (pm_track) | at least 55 deg | 60.09 deg | tt, 8 seeds | met, schematic |
+| loop phase margin in hold (pm_hold) | at least 55 deg | 73.26 deg | ff_cold | met, schematic |
+| bandwidth, gate-body over source-tied (bw_ratio) | at least 1.15 | 1.221 | tt | met, schematic |
+| bandwidth ratio, stretch | at least 1.4 | 1.221 | tt | missed stretch, schematic |
+| supply power, clock running (power) | at most 1.3 mW | 1.202 mW | tt, 8 seeds | met, schematic |
+| bootstrap drain-source voltage, supply ramp included (boot_vds) | at most 1.5 V | 1.460 V | ff_cold | met, schematic |
+| bootstrap gate-source or gate-drain voltage (boot_vgs) | at most 1.65 V | 1.458 V | ff_cold | met, schematic |
+| static HD2 of the buffer over +-0.1 V (buffer_static_hd2) | at most -70 dBc | -62.37 dBc | ff_hot | missed, in `signoff/pending` |
+| model SFDR against transistor SFDR (model_sfdr) | at most 3 dB | none | | not built, in `signoff/pending` |
+
+The planted fault (M1's well tied to vout) is caught by the bw_ratio row.
+That run ended in SIGNOFF FAIL only because `signoff/pending` still listed
+the sfdr row, which the run met; the row has since been taken out. The layout,
+the model and the datasheet are not built yet, and every open item stands in
+`signoff/pending` with its reason.
+
+![Spectrum of held samples at tt](doc/spectrum_tt.png)
+
+The spectrum of 128 held samples at tt (`make sfdr` on commit 1a0a980,
+schematic): SFDR 65.42 dB, SNDR 64.88 dB, HD2 -65.42 dBc at 6.25 MHz, HD3
+-75.29 dBc.
 
 ## 2 Blocks
 
