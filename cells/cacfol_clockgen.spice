@@ -37,8 +37,8 @@ xmphb nh  tlate ph1 vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ series pair, 4x for b
 * Late track phase for the hold NOR
 xmtl1n tlateb phi_t  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum, sets the extra gap
 xmtl1p tlateb phi_t  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ minimum, sets the extra gap
-xmtl2n tlate  tlateb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum, drives two NOR gates
-xmtl2p tlate  tlateb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ minimum, drives two NOR gates
+xmtl2n tlate  tlateb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum, drives one NOR input (two gates)
+xmtl2p tlate  tlateb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ minimum, drives one NOR input (two gates)
 
 * ----------------------------------------------------------------------------
 * Track phase buffers

@@ -68,9 +68,10 @@ and reference ramp with the clock running. The driving stage takes its level
 from vcm through a 100 kohm, 1 pF filter and a bench switch that opens before
 the record and holds the level from then on. Without the hold, the steps and
 the sine would kick the replica through the sink gates and return to the input
-through the filter. Each testbench compares the mean of vcm over two windows
-before the hold and stops without a figure when they differ by more than
-0.1 mV. The windows are 16 clock periods long, or 6 periods of the sine
+through the filter. The sfdr, settle and trackbw testbenches compare the mean
+of vcm over two windows before the hold and stop without a figure when they
+differ by more than 0.1 mV. The power and offset testbenches have no such
+guard yet. The windows are 16 clock periods long, or 6 periods of the sine
 (13 clock periods) in the sfdr testbench, because vcm carries the signal
 from the sink gates and a window of part periods reads it as drift. The times are listed in the following table.
 
