@@ -11,7 +11,7 @@ vdd      vdd  0     {vdd}
 vss      vss  0     0
 
 iref_gb  vdd  iref_gb 50u
-xbias_gb vdd vss iref_gb vbn_gb vcn_gb vcm_gb               cacfol_bias
+xbias_gb vdd vss iref_gb vbn_gb vcn_gb vcm_gb vbn_gb               cacfol_bias
 vsrc_gb  src_gb 0   dc 0 ac 1
 rsrc_gb  src_gb vin_gb 50
 xfvf_gb  vdd vss vin_gb vout_gb x_gb x_gb vbn_gb vcn_gb     cacfol_fvf
@@ -25,7 +25,7 @@ bgate_gb gate_gb 0  v = 0.93 * (v(vdd) + v(vout_gb))
 * ----------------------------------------------------------------------------
 
 iref_st  vdd  iref_st 50u
-xbias_st vdd vss iref_st vbn_st vcn_st vcm_st               cacfol_bias
+xbias_st vdd vss iref_st vbn_st vcn_st vcm_st vbn_st               cacfol_bias
 vsrc_st  src_st 0   dc 0 ac 1
 rsrc_st  src_st vin_st 50
 xfvf_st  vdd vss vin_st vout_st x_st x_st vbn_st vcn_st     cacfol_fvf_source_tied
@@ -40,7 +40,7 @@ bgate_st gate_st 0  v = 0.93 * (v(vdd) + v(vout_st))
 
 * for information only, because the row compares equal input levels
 iref_so  vdd  iref_so 50u
-xbias_so vdd vss iref_so vbn_so vcn_so vcm_so               cacfol_bias
+xbias_so vdd vss iref_so vbn_so vcn_so vcm_so vbn_so               cacfol_bias
 vsrc_so  src_so 0   dc 0 ac 1
 rsrc_so  src_so vin_so 50
 xfvf_so  vdd vss vin_so vout_so x_so x_so vbn_so vcn_so     cacfol_fvf_source_tied

@@ -11,7 +11,7 @@ vdd     vdd  0     {vdd}
 vss     vss  0     0
 
 iref_t  vdd  iref_t 50u
-xbias_t vdd vss iref_t vbn_t vcn_t vcm_t            cacfol_bias
+xbias_t vdd vss iref_t vbn_t vcn_t vcm_t vbn_t            cacfol_bias
 vsrc_t  src_t 0    dc 0
 rsrc_t  src_t vin_t 50
 xfvf_t  vdd vss vin_t vout_t x_t g2_t vbn_t vcn_t   cacfol_fvf
@@ -32,7 +32,7 @@ bgate_t gate_t 0   v = 0.93 * (v(vdd) + v(vout_t))
 * ----------------------------------------------------------------------------
 
 iref_h  vdd  iref_h 50u
-xbias_h vdd vss iref_h vbn_h vcn_h vcm_h            cacfol_bias
+xbias_h vdd vss iref_h vbn_h vcn_h vcm_h vbn_h            cacfol_bias
 vsrc_h  src_h 0    dc 0
 rsrc_h  src_h vin_h 50
 xfvf_h  vdd vss vin_h vout_h x_h g2_h vbn_h vcn_h   cacfol_fvf
@@ -51,7 +51,7 @@ xq_h    vhold_h vss cap_cmim w=8.2u l=8.2u
 * the reference current and the driving stage follow the ramp, as on a board
 vramp   vddr 0     pwl(0 0 1u {vdd})
 iref_r  vddr iref_r pwl(0 0 1u 50u)
-xbias_r vddr vss iref_r vbn_r vcn_r vcm_r           cacfol_bias
+xbias_r vddr vss iref_r vbn_r vcn_r vcm_r vbn_r           cacfol_bias
 bsrc_r  src_r 0    v = v(vcm_r)
 rsrc_r  src_r vin_r 50
 xfvf_r  vddr vss vin_r vout_r x_r x_r vbn_r vcn_r   cacfol_fvf

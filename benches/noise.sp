@@ -14,7 +14,7 @@ vss    vss  0    0
 vsrc   src  0    dc 0 ac 1
 rsrc   src  vin  50
 
-xbias  vdd vss iref vbn vcn vcm                 cacfol_bias
+xbias  vdd vss iref vbn vcn vcm vbn                 cacfol_bias
 xfvf   vdd vss vin vout x x vbn vcn             cacfol_fvf
 xsw    vout vhold gate vss                      cacfol_switch
 xhold  vhold vss                                cacfol_hold_cap

@@ -10,68 +10,39 @@ cacfol sfdr bench
 * Stimulus
 * ----------------------------------------------------------------------------
 
-.param period = 12.5n
-.param edge   = 50p
-.param fin    = 36.875e6
-.param amp    = 0.1
-
 * the supply and reference ramp together so that the bootstrap sees its worst start
-vdd    vdd  0    pwl(0 0 50n {vdd})
-iref   vdd  iref pwl(0 0 50n 50u)
-vss    vss  0   0
+.param ramp       = 50n
+.param hold_at    = 1.0u
+.param clock_stop = 1
+.param fin        = 36.875e6
+.param amp        = 0.1
 
-vclk   clks 0   pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
-rclk   clks clk 50
-
-* The driving stage takes its level from vcm through a 100 ns filter, because
-* the bootstrap leaves the whole circuit with no operating point to read it
-* from. The filter opens at 1.45 us and holds the level, so that kicks which
-* the buffer couples into the replica never return through the input.
-vfreeze hold 0    pwl(0 1 1.45u 1 1.451u 0)
-sfreeze vcm  lvl  hold 0 freeze
-clevel  lvl  0    1p
-.model  freeze sw vt=0.5 vh=0 ron=100k roff=1e15
 bsrc   src  0    v = v(lvl) + {amp} * sin(2 * pi * {fin} * time)
-rsrc   src  vin  50
+.include $ROOT/benches/drive.inc
 
-xdut   vdd vss vin vhold clk iref vcm cacfol
-
-* quantizer input
-xquant vhold vss cap_cmim w=8.2u l=8.2u
-
-.save v(vhold) v(xdut.phi_t) v(xdut.phi_tb) v(xdut.phi_h) v(xdut.phi_hb) v(vin) v(vcm) v(vdd) v(vss)
-.save v(xdut.xcore.vout) v(xdut.xcore.gate)
-.save v(xdut.xcore.xboot.boost) v(xdut.xcore.xboot.boostb) v(xdut.xcore.xboot.bot) v(xdut.xcore.xboot.enable) v(xdut.xcore.xboot.enb) v(xdut.xcore.xboot.enmid) v(xdut.xcore.xboot.gtop) v(xdut.xcore.xboot.mid) v(xdut.xcore.xboot.tbd) v(xdut.xcore.xboot.tbn) v(xdut.xcore.xboot.top) v(xdut.xcore.xboot.vclamp)
+.save v(xdut.phi_tb) v(xdut.phi_h) v(xdut.phi_hb) v(vin) v(vcm) v(vdd) v(vss)
+.save v(xdut.vout) v(xdut.gate)
+.save v(xdut.xboot.boost) v(xdut.xboot.boostb) v(xdut.xboot.bot) v(xdut.xboot.enable) v(xdut.xboot.enb) v(xdut.xboot.enmid) v(xdut.xboot.gtop) v(xdut.xboot.mid) v(xdut.xboot.tbd) v(xdut.xboot.tbn) v(xdut.xboot.top) v(xdut.xboot.vclamp)
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
 .control
-* 1.5 us of start-up, then 128 clock periods
-tran 10p 3.1135u 0 10p
-
-* vcm carries signal ripple from the sink gates, so its mean is compared over
-* two windows of 6 sine periods (13 clock periods) before the level is held
-meas tran level_early avg v(vcm) from=1.12458u to=1.28729u
-meas tran level avg v(vcm) from=1.28729u to=1.45u
-let drift = abs(level - level_early)
-if drift > 0.1m
-  echo "error: vcm still moving by $&drift V when the level is held"
-  quit
-end
-echo "vcm_v = $&level"
+* 1 us of start-up, then 128 clock periods
+tran 10p 2.6635u 0 10p
+source $ROOT/benches/guard.ngs
 wrdata sfdr.dat v(vhold) v(xdut.phi_t)
 
 * ----------------------------------------------------------------------------
 * Bootstrap device voltages over the whole run, supply ramp included
 * ----------------------------------------------------------------------------
 
-set bp = xdut.xcore.xboot
+set bp = xdut.xboot
 let b_vdd    = v(vdd)
 let b_vss    = v(vss)
-let b_vin_sw = v(xdut.xcore.vout)
-let b_gate   = v(xdut.xcore.gate)
+let b_vin_sw = v(xdut.vout)
+let b_gate   = v(xdut.gate)
 let b_phi_t  = v(xdut.phi_t)
 let b_phi_tb = v(xdut.phi_tb)
 let b_phi_h  = v(xdut.phi_h)

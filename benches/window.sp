@@ -11,7 +11,7 @@ vdd     vdd  0    {vdd}
 vss     vss  0    0
 iref    vdd  iref 50u
 
-xbias   vdd vss iref vbn vcn vcm                 cacfol_bias
+xbias   vdd vss iref vbn vcn vcm vbn                 cacfol_bias
 
 * 64 samples of one sine period, one sample per DC step of vstep
 vstep   step 0    dc 0

@@ -2,7 +2,7 @@
 * cacfol_bias.spice    sink mirror bias and input level replica
 * ----------------------------------------------------------------------------
 
-.subckt cacfol_bias vdd vss iref vbn vcn vcm
+.subckt cacfol_bias vdd vss iref vbn vcn vcm vbn_drive
 
 * reference stack
 * One unit of the buffer's sink, at its inversion coefficient
@@ -11,9 +11,11 @@ xmbr   rtail  vbn   vss    vss  sg13_lv_nmos w=20u    l=0.5u ng=4
 
 * vbn drive
 * vbn and iref are separate pins, so a follower closes the reference loop in
-* place of the usual gate-drain tie. Md draws 2 uA from it.
-xmf    vdd    iref  vbn    vss  sg13_lv_nmos w=10u    l=0.5u ng=1
-xmd    vbn    vbn   vss    vss  sg13_lv_nmos w=1u     l=0.5u ng=1
+* place of the usual gate-drain tie. Md draws 2 uA from it. The follower's
+* output is its own port, joined to vbn in the core, so that the loop bench
+* can open the reference loop there.
+xmf    vdd    iref  vbn_drive vss  sg13_lv_nmos w=10u    l=0.5u ng=1
+xmd    vbn_drive vbn_drive vss vss sg13_lv_nmos w=1u     l=0.5u ng=1
 
 * reference loop compensation
 * The follower's 2 uA puts a low pole on vbn, so the loop peaked near 100 MHz

@@ -20,12 +20,21 @@ xm2   vout  g2   vdd   vdd   sg13_lv_pmos w=72u   l=0.13u ng=12   $ low overdriv
 * x sits above d1 by Ils * Rls, so M1 keeps its drain-source voltage while M2
 * keeps Vtop. Ils is copied from a replica of M2 loaded by Rrep, so the shift
 * follows V(g2) and shrinks at 1.08 V, where the sink needs room.
-xmrep rep   rep  srep  vdd   sg13_lv_pmos w=2.2u  l=0.13u ng=1    $ M2's gate-source voltage, about 40 uA
-xrsrep vdd  srep vss   rppd  w=1u   l=11u                          $ 3.5 x Rsls
+xmrep rep   rep  srep  vdd   sg13_lv_pmos w=2.2u  l=0.13u ng=2    $ M2's gate-source voltage, about 40 uA
+* source resistors are unit segments, one for each finger of xmrep and xmls
+xrsrep1 vdd srep vss  rppd  w=1u   l=22u                          $ 2.9 kohm unit
+xrsrep2 vdd srep vss  rppd  w=1u   l=22u
 xrrep rep   vss  vss   rppd  w=1u   l=46u                          $ 12 kohm
 xcrep rep   vdd  cap_cmim w=26u l=26u                              $ filters the replica noise
-xmls  x     rep  sls   vdd   sg13_lv_pmos w=7.7u  l=0.13u ng=7    $ 3.5 x replica
-xrsls vdd   sls  vss   rppd  w=3.5u l=11u                          $ 0.8 kohm, degenerates xmls for noise
+xmls  x     rep  sls   vdd   sg13_lv_pmos w=7.7u  l=0.13u ng=7    $ 7 fingers against the replica's 2
+* seven units in parallel, 0.8 kohm, degenerate xmls for noise
+xrsls1 vdd  sls  vss   rppd  w=1u   l=22u
+xrsls2 vdd  sls  vss   rppd  w=1u   l=22u
+xrsls3 vdd  sls  vss   rppd  w=1u   l=22u
+xrsls4 vdd  sls  vss   rppd  w=1u   l=22u
+xrsls5 vdd  sls  vss   rppd  w=1u   l=22u
+xrsls6 vdd  sls  vss   rppd  w=1u   l=22u
+xrsls7 vdd  sls  vss   rppd  w=1u   l=22u
 xrls  x     d1   vss   rppd  w=2u   l=16u                          $ 2.1 kohm
 
 * Shifter bypass. Without it the shifter's current noise times Rls, and Rls
@@ -52,9 +61,5 @@ xcx   d1    vdd  cap_cmim w=44u l=44u                              $ 2.9 pF, for
 * capacitance into vbn and vcn, whose drivers recover in tens of ns
 xcbn  vbn   vss  cap_cmim w=30u l=30u
 xcbc  vcn   vss  cap_cmim w=30u l=30u
-
-* estimated wire loads
-xcw_x     d1    vss  cparasitic c=20f
-xcw_vout  vout  vss  cparasitic c=30f
 
 .ends cacfol_fvf_source_tied
