@@ -7,13 +7,13 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 SIMDIR    = build/signoff/cacfol.sim
 
-.PHONY: test pytest signoff pending sfdr window clean
+.PHONY: test pytest signoff pending sfdr window layout extract rules layout-plot crossings crossing-runs clean
 
 # ----------------------------------------------------------------------------
 # CI
 # ----------------------------------------------------------------------------
 
-test: pytest pending signoff
+test: pytest pending extract rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -42,6 +42,68 @@ sfdr:
 window:
 	signoff sim signoff/cacfol.toml window --corner ff_hot
 	signoff sim signoff/cacfol.toml window --corner ss_cold
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# drawn core, from the device generators of the kit
+layout:
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cacfol_core.tcl
+
+# Magic's netlist of the core with each device's fingers merged back, which
+# both sign-off configurations simulate
+extract: layout
+	signoff extract layout/extract.toml cacfol_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/cacfol_core.spice build/layout/cacfol_core.merged.spice
+
+# LU.b and wide-metal spacing by the project's own script, zero required
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/cacfol_core.gds cacfol_core --require-zero
+
+# picture of the drawn core for the documents
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/layout/cacfol_core.gds cacfol_core doc/layout_core.png
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+
+CROSSINGS        = crossings/crossings.toml
+CROSSDIR         = build/crossings
+CROSS_CORNERS    = ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSS_BENCHES    = loop window trackbw settle
+CROSS_AMP        = 0.12
+CROSS_AMP_AT     = ff_hot ss_cold
+CROSS_RUNS       = $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),$(CROSSDIR)/$(bench).$(corner).txt)) \
+                   $(foreach corner,$(CROSS_AMP_AT),$(CROSSDIR)/sfdr.$(corner)_amp.txt)
+
+# one bench at one corner, each in its own folder so that two can run at once;
+# a failed run is kept with its message and exit status, for the table
+define cross_run
+	@mkdir -p $(CROSSDIR)
+	@command="$(strip signoff sim $(CROSSINGS) $(1) --corner $(2) --samples 0 $(3) --out $(CROSSDIR)/runs/$(basename $(notdir $@)))"; \
+	  echo "$$ $$command" > $@.part; echo "$$ $$command"; \
+	  $$command >> $@.part 2>&1; echo "exit = $$?" >> $@.part
+	@mv $@.part $@
+endef
+
+# the specification's crossings, not run by CI; at most two at once
+crossings:
+	$(MAKE) -j2 crossing-runs
+	$(PYTHON) crossings/table.py $(CROSS_RUNS) > $(CROSSDIR)/table.rst
+	cat $(CROSSDIR)/table.rst
+
+crossing-runs: $(CROSS_RUNS)
+
+$(CROSSDIR)/sfdr.%_amp.txt: $(CROSSINGS)
+	$(call cross_run,sfdr,$*,--at amp=$(CROSS_AMP))
+
+$(CROSSDIR)/%.txt: $(CROSSINGS)
+	$(call cross_run,$(word 1,$(subst ., ,$*)),$(word 2,$(subst ., ,$*)))
 
 clean:
 	rm -rf build

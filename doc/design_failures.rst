@@ -265,3 +265,15 @@ its fix. All runs were schematic simulations in ngspice.
    operating point directly, and the phase margins are the same (63.86 deg
    track, 77.20 deg hold, ``signoff sim signoff/cacfol.toml loop --corner
    ss_cold``, schematic).
+
+3.7 Slow level filter with a short start-up
+   With the input level held at 0.95 us in place of 1.45 us, the guard
+   stopped the power testbench at tt (0.38 mV of drift) and the sfdr
+   testbench at ss_cold (0.51 mV). The level filter's capacitor starts at
+   0 V, and the loop from the input level through the buffer's kicks into
+   vcm and back through the filter stretched the 100 ns filter to about
+   135 ns per e-fold, so the drift fell below 0.1 mV only after 1.1 us (a
+   1.45 us trace of the power testbench, tt and ss_cold, schematic). A
+   20 ns filter (0.2 pF) settles with vcm itself: 0.03 mV of drift at
+   ss_cold with the level held at 0.95 us. Every whole-circuit testbench now
+   holds it at 1.0 us.

@@ -63,24 +63,25 @@ does not fall by 3 dB within the tones. The ``--plot`` option of sfdr writes a
 -----------------
 
 The bootstrap leaves nodes with no DC path, so the whole circuit has no
-operating point, and every whole-circuit testbench starts from a 20 ns supply
-and reference ramp with the clock running. The driving stage takes its level
-from vcm through a 100 kohm, 1 pF filter and a bench switch that opens before
-the record and holds the level from then on. Without the hold, the steps and
-the sine would kick the replica through the sink gates and return to the input
-through the filter. The sfdr, settle and trackbw testbenches compare the mean
-of vcm over two windows before the hold and stop without a figure when they
-differ by more than 0.1 mV. The power and offset testbenches have no such
-guard yet. The windows are 16 clock periods long, or 6 periods of the sine
-(13 clock periods) in the sfdr testbench, because vcm carries the signal
-from the sink gates and a window of part periods reads it as drift. The times are listed in the following table.
+operating point, and every whole-circuit testbench starts from a supply and
+reference ramp with the clock running. All of them include one driving stage,
+``benches/drive.inc``, which holds the supply, the clock through 50 ohm, the
+quantizer load and the input level. The level is taken from vcm through a
+100 kohm, 0.2 pF filter and a bench switch that opens at 1.0 us and holds it
+from then on. Without the hold, the steps and the sine would kick the replica
+through the sink gates and return to the input through the filter. After the
+transient, every whole-circuit testbench runs ``benches/guard.ngs``, which
+compares the mean of vcm over two windows of 6 sine periods (13 clock periods)
+before the hold and stops without a figure when they differ by more than
+0.1 mV. The windows span whole sine periods because vcm carries the signal
+from the sink gates. The times are listed in the following table.
 
-=========  =============  ===============  ==============================================
-Testbench  Level held at  Guard windows    Record
-=========  =============  ===============  ==============================================
-sfdr       1.45 us        1.12 to 1.45 us  last 128 held samples, from 1.51 us
-settle     1.45 us        1.05 to 1.45 us  steps at 1534.5 and 1634.5 ns, 3.25 ns into hold
-trackbw    1.45 us        1.05 to 1.45 us  clock held in track from 1.5 us, last 100 ns
-power      0.95 us        none             mean supply current from 1.0 to 1.2 us
-offset     1.45 us        none             last held sample before 1.7 us
-=========  =============  ===============  ==============================================
+=========  ==========  =============  ===============  ==============================================
+Testbench  Ramp        Level held at  Guard windows    Record
+=========  ==========  =============  ===============  ==============================================
+sfdr       50 ns       1.0 us         0.67 to 1.0 us   last 128 held samples, from 1.06 us
+settle     20 ns       1.0 us         0.67 to 1.0 us   steps at 1084.5 and 1184.5 ns, 3.25 ns into hold
+trackbw    20 ns       1.0 us         0.67 to 1.0 us   clock held in track from 1.05 us, last 100 ns
+power      20 ns       1.0 us         0.67 to 1.0 us   mean supply current from 1.05 to 1.25 us
+offset     20 ns       1.0 us         0.67 to 1.0 us   last held sample before 1.25 us
+=========  ==========  =============  ===============  ==============================================

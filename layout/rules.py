@@ -170,23 +170,30 @@ def measure(arguments):
     parser = argparse.ArgumentParser(prog="rules.py")
     parser.add_argument("gds")
     parser.add_argument("top")
+    parser.add_argument("--require-zero", action="store_true",
+                        help="exit 1 when any count is above zero")
     options = parser.parse_args(arguments)
 
     flat = FlatLayout(options.gds, options.top)
     figures = {"lu_b_violations": lu_b_violations(flat)}
     for name, rule, layer, width, run, space in WIDE_RULES:
         figures[name] = wide_space_violations(flat, rule, layer, width, run, space)
-    return figures
+    return figures, options.require_zero
 
 
 def main():
     try:
-        figures = measure(sys.argv[1:])
+        figures, require_zero = measure(sys.argv[1:])
     except RuleError as error:
         print(f"rules.py: error: {error}", file=sys.stderr)
         sys.exit(1)
     for name, count in figures.items():
         print(f"{name} = {count}")
+
+    violated = [name for name, count in figures.items() if count > 0]
+    if require_zero and violated:
+        print(f"rules.py: error: violations in {' '.join(violated)}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

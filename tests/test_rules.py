@@ -151,3 +151,20 @@ def test_layer_numbers_match_kit():
     for name, (layer, datatype) in rules.LAYERS.items():
         full = name if "." in name else name + ".drawing"
         assert sources[full] == f"{layer}/{datatype}", name
+
+
+# ----------------------------------------------------------------------------
+# Gate used by CI
+# ----------------------------------------------------------------------------
+
+def test_require_zero_passes_a_clean_layout():
+    process, figures = run_rules(CASES / "clean.gds", "clean", "--require-zero")
+    assert process.returncode == 0, process.stderr
+    assert set(figures.values()) == {0}
+
+
+def test_require_zero_fails_on_any_count():
+    process, figures = run_rules(CASES / "every_rule.gds", "every_rule", "--require-zero")
+    assert process.returncode == 1
+    assert figures["lu_b_violations"] == 1
+    assert "lu_b_violations" in process.stderr
