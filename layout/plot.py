@@ -21,7 +21,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=700)
     options = parser.parse_args()
 
     gds = Path(options.gds)
