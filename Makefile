@@ -78,11 +78,13 @@ CROSS_CORNERS    = ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSS_BENCHES    = loop window trackbw settle
 CROSS_AMP        = 0.12
 CROSS_AMP_AT     = ff_hot ss_cold
+CROSS_SFDR_AT    = ff_hot_low
 CROSS_RUNS       = $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),$(CROSSDIR)/$(bench).$(corner).txt)) \
+                   $(foreach corner,$(CROSS_SFDR_AT),$(CROSSDIR)/sfdr.$(corner).txt) \
                    $(foreach corner,$(CROSS_AMP_AT),$(CROSSDIR)/sfdr.$(corner)_amp.txt)
 
-# one bench at one corner, each in its own folder so that two can run at once;
-# a failed run is kept with its message and exit status, for the table
+# Each run has its own output folder, so two can run at once. A failed run is
+# kept with its message and exit status and does not stop make.
 define cross_run
 	@mkdir -p $(CROSSDIR)
 	@command="$(strip signoff sim $(CROSSINGS) $(1) --corner $(2) --samples 0 $(3) --out $(CROSSDIR)/runs/$(basename $(notdir $@)))"; \
@@ -92,7 +94,7 @@ define cross_run
 endef
 
 # the specification's crossings, not run by CI; at most two at once
-crossings:
+crossings: extract
 	$(MAKE) -j2 crossing-runs
 	$(PYTHON) crossings/table.py $(CROSS_RUNS) > $(CROSSDIR)/table.rst
 	cat $(CROSSDIR)/table.rst

@@ -3,6 +3,13 @@ cacfol loop bench
 * loop.sp    FVF loop gain and phase margin, track and hold loads
 * ----------------------------------------------------------------------------
 
+* the drawn core stands for these blocks in the sign-off list, so the bench
+* brings their schematics itself
+.include $ROOT/cells/cacfol_bias.spice
+.include $ROOT/cells/cacfol_fvf.spice
+.include $ROOT/cells/cacfol_switch.spice
+.include $ROOT/cells/cacfol_hold_cap.spice
+
 * ----------------------------------------------------------------------------
 * Track load
 * ----------------------------------------------------------------------------

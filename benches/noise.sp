@@ -3,6 +3,13 @@ cacfol noise bench
 * noise.sp    track-mode noise at vhold and SNR estimate
 * ----------------------------------------------------------------------------
 
+* the drawn core stands for these blocks in the sign-off list, so the bench
+* brings their schematics itself
+.include $ROOT/cells/cacfol_bias.spice
+.include $ROOT/cells/cacfol_fvf.spice
+.include $ROOT/cells/cacfol_switch.spice
+.include $ROOT/cells/cacfol_hold_cap.spice
+
 * ----------------------------------------------------------------------------
 * Track network
 * ----------------------------------------------------------------------------
