@@ -1,6 +1,6 @@
 cacfol loop bench
 * ----------------------------------------------------------------------------
-* loop.sp    FVF loop gain and phase margin, track and hold loads
+* loop.sp    FVF and bias loop gain and phase margin
 * ----------------------------------------------------------------------------
 
 * the drawn core stands for these blocks in the sign-off list, so the bench
@@ -52,6 +52,26 @@ xhold_h vhold_h vss                                 cacfol_hold_cap
 xq_h    vhold_h vss cap_cmim w=8.2u l=8.2u
 
 * ----------------------------------------------------------------------------
+* Bias reference loop, track load
+* ----------------------------------------------------------------------------
+
+* the follower's output vbn_drive is the driving side, the sink gates on vbn
+* the loaded side
+iref_b  vdd  iref_b 50u
+xbias_b vdd vss iref_b vbn_b vcn_b vcm_b vbnd_b           cacfol_bias
+vsrc_b  src_b 0    dc 0
+rsrc_b  src_b vin_b 50
+xfvf_b  vdd vss vin_b vout_b x_b x_b vbn_b vcn_b    cacfol_fvf
+
+vz_b    vbn_b vbnd_b dc 0 ac 1
+iz_b    0    vbnd_b  dc 0 ac 0
+
+xsw_b   vout_b vhold_b gate_b vss                   cacfol_switch
+xhold_b vhold_b vss                                 cacfol_hold_cap
+xq_b    vhold_b vss cap_cmim w=8.2u l=8.2u
+bgate_b gate_b 0   v = 0.93 * (v(vdd) + v(vout_b))
+
+* ----------------------------------------------------------------------------
 * Start-up from a supply ramp, loop closed
 * ----------------------------------------------------------------------------
 
@@ -76,8 +96,10 @@ option itl1=500
 op
 let level_t = v(vcm_t)
 let level_h = v(vcm_h)
+let level_b = v(vcm_b)
 alter vsrc_t dc = $&level_t
 alter vsrc_h dc = $&level_h
+alter vsrc_b dc = $&level_b
 op
 
 * voltage injection
@@ -87,12 +109,16 @@ let vx_t = v(x_t)
 let vy_t = v(g2_t)
 let vx_h = v(x_h)
 let vy_h = v(g2_h)
+let vx_b = v(vbnd_b)
+let vy_b = v(vbn_b)
 
 * current injection
 alter vz_t ac = 0
 alter iz_t ac = 1
 alter vz_h ac = 0
 alter iz_h ac = 1
+alter vz_b ac = 0
+alter iz_b ac = 1
 ac dec 40 1e5 1e11
 
 * Middlebrook's combination of both return ratios gives the loop gain T
@@ -104,11 +130,17 @@ let tv_h = -{$acpl}.vx_h / {$acpl}.vy_h
 let iy_h = -i(vz_h)
 let ti_h = (1 - iy_h) / iy_h
 let t_h = (tv_h * ti_h - 1) / (tv_h + ti_h + 2)
+let tv_b = -{$acpl}.vx_b / {$acpl}.vy_b
+let iy_b = -i(vz_b)
+let ti_b = (1 - iy_b) / iy_b
+let t_b = (tv_b * ti_b - 1) / (tv_b + ti_b + 2)
 
 let mag_t = mag(t_t)
 let mag_h = mag(t_h)
 let ph_t = 180 / pi * cph(t_t)
 let ph_h = 180 / pi * cph(t_h)
+let mag_b = mag(t_b)
+let ph_b = 180 / pi * cph(t_b)
 let dc_gain_t = mag_t[0]
 let dc_gain_h = mag_h[0]
 
@@ -117,8 +149,11 @@ let fu_t = -1
 let fu_h = -1
 let phase_t = -1000
 let phase_h = -1000
+let fu_b = -1
+let phase_b = -1000
 meas ac fu_t when mag_t = 1 fall = 1
 meas ac fu_h when mag_h = 1 fall = 1
+meas ac fu_b when mag_b = 1 fall = 1
 if fu_t < 0
   echo "Error: unity-gain frequency of the track loop not found"
   quit 1
@@ -127,19 +162,28 @@ if fu_h < 0
   echo "Error: unity-gain frequency of the hold loop not found"
   quit 1
 end
+if fu_b < 0
+  echo "Error: unity-gain frequency of the bias reference loop not found"
+  quit 1
+end
 meas ac phase_t find ph_t at = fu_t
 meas ac phase_h find ph_h at = fu_h
+meas ac phase_b find ph_b at = fu_b
 
 let pm_track = 180 + phase_t
 let pm_hold = 180 + phase_h
 let fu_track_mhz = fu_t / 1e6
 let fu_hold_mhz = fu_h / 1e6
+let pm_bias = 180 + phase_b
+let fu_bias_mhz = fu_b / 1e6
 let loop_gain_db = 20 * log10(dc_gain_t)
 
 echo "pm_track_deg = $&pm_track"
 echo "pm_hold_deg = $&pm_hold"
 echo "fu_track_mhz = $&fu_track_mhz"
 echo "fu_hold_mhz = $&fu_hold_mhz"
+echo "pm_bias_deg = $&pm_bias"
+echo "fu_bias_mhz = $&fu_bias_mhz"
 echo "loop_gain_db = $&loop_gain_db"
 
 * start-up: supply current and output level 1 us after the ramp ends

@@ -58,7 +58,14 @@ set gain = "$&gain"
 set chold = "$&chold"
 
 * the integral holds the switch's kT/C, so it is never added again
-noise v(vhold) vsrc dec 20 1e3 20e9
+noise v(vhold) vsrc dec 20 1e3 20e9 1
+
+* Per-device totals of ngspice's integrated plot are wrong for the kit's
+* OSDI devices, so the densities are written and the post script integrates
+* them by contributor.
+setplot noise1
+set filetype = ascii
+write noise.raw
 setplot noise2
 let vn = onoise_total
 let signal = $gain * 0.1 / sqrt(2)

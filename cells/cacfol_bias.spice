@@ -25,12 +25,14 @@ xci    iref   ciz   cap_cmim w=40u l=40u                             $ 2.4 pF
 xrz    ciz    vss   vss    rppd w=1u     l=30u                       $ 7.8 kohm
 
 * cascode gate
-* Mcn runs in strong inversion at 2.7 uA and puts the sink's lower device about
-* 0.08 V (ss_cold) to 0.2 V (ff_hot) above vss.
+* Mcn runs in strong inversion at 2.7 uA. Its overdrive grows with temperature
+* faster than the sink's gate voltage falls, so vcn is set low enough to leave
+* the sink's cascode its room when hot, and the lower device sits near its
+* saturation voltage when cold.
 xmnp   pbias  vbn   vss    vss  sg13_lv_nmos w=1u     l=0.5u ng=1
 xmpd   pbias  pbias vdd    vdd  sg13_lv_pmos w=4u     l=0.5u ng=1
 xmps   vcn    pbias vdd    vdd  sg13_lv_pmos w=4u     l=0.5u ng=1
-xmcn   vcn    vcn   vss    vss  sg13_lv_nmos w=0.9u   l=4u   ng=1
+xmcn   vcn    vcn   vss    vss  sg13_lv_nmos w=1.5u   l=4u   ng=1
 
 * input level replica
 * Two fingers of M1 at its current density with gate and well tied, so

@@ -39,7 +39,7 @@ xrls  x     d1   vss   rppd  w=2u   l=16u                          $ 2.1 kohm
 * Shifter bypass. Without it the shifter's current noise times Rls, and Rls
 * itself, sit in series with M2's gate and reach vout near the loop's unity
 * gain. It also removes the pole of Rls with M2's gate.
-xcls  x     d1   cap_cmim w=36u l=36u                              $ 1.9 pF, corner near 40 MHz
+xcls  x     d1   cap_cmim w=50u l=50u                              $ 3.7 pF, corner near 20 MHz
 
 * ----------------------------------------------------------------------------
 * Cascoded sink
@@ -55,10 +55,10 @@ xmb   tail  vbn  vss   vss   sg13_lv_nmos w=300u  l=0.5u  ng=60
 
 * Cx sits on d1, where M1 integrates. Returned to vdd so that M2's gate follows
 * supply ripple.
-xcx   d1    vdd  cap_cmim w=44u l=44u                              $ 2.9 pF, for the larger gm2
+xcx   d1    vdd  cap_cmim w=50u l=50u                              $ 3.7 pF, damps the loop for noise
 * x swings at each track start and couples through the sink's gate
 * capacitance into vbn and vcn, whose drivers recover in tens of ns
-xcbn  vbn   vss  cap_cmim w=30u l=30u
+xcbn  vbn   vss  cap_cmim w=42u l=42u                              $ also filters the bias noise
 xcbc  vcn   vss  cap_cmim w=30u l=30u
 
 .ends cacfol_fvf

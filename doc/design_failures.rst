@@ -126,6 +126,62 @@ its fix. All runs were schematic simulations in ngspice.
    bring the track phase margin back above 60 deg. With Rls at 18 um, d1 was
    too low at ss_cold (59.9 dB), so Rls is 16 um.
 
+1.20 Vtop moved for the slow cold corner
+   Held SFDR at ss_cold rose from 60.9 to 62.0 dB with xrtop at 60 um, but
+   fell to 59.5 dB at ss_hot, and xrtop at 72 um gave 59.1 dB at ss_cold and
+   61.9 dB at ss_hot. The two slow corners want opposite shifts of Vtop, and
+   the rppd resistor has almost no temperature coefficient to separate them.
+   xrtop stays at 66 um and the sink's cascode gate was moved instead
+   (note 1.25).
+
+1.21 Sink current changed by the mirror ratio
+   With 54 sink fingers (10 % less current) held SFDR at ss_cold was 63.0 dB,
+   but the settling error at ss_hot grew from 0.078 to 0.123 %. SFDR fell to
+   60.4 dB at ss_hot with 66 fingers and to 60.4 dB at ss_cold with 72,
+   because the larger VSG2 lowers d1 and squeezes the sink. The ratio stays
+   at 15.
+
+1.22 Wider sink fingers
+   Sink, reference and replica fingers at 7 um raised held SFDR at ss_cold by
+   0.8 dB, but the larger gate load slowed vcn, and the whole-circuit
+   testbenches stopped with vcm still moving by 0.33 mV at ss_hot. The
+   fingers stay at 5 um.
+
+1.23 Level shift changed at ss_hot
+   Rls at 17.6 um and 14.4 um gave 61.6 and 62.3 dB of held SFDR at ss_hot
+   against 62.5 dB at 16 um. The larger shift lowers d1 into the sink's
+   cascode, the smaller one takes drain-source voltage from M1. Rls stays at
+   16 um.
+
+1.24 M2 at 96 um
+   Held SFDR at ss_hot fell to 62.0 dB with HD3 at -67.1 dBc. M2 at 84 um
+   gave 62.8 dB there before the cascode gate was moved.
+
+1.25 Sink cascode short of room when hot
+   At ss_hot the sink's cascode had 0.11 V while its lower device had
+   0.14 V, and at ss_cold the lower device had 0.074 V while the cascode had
+   0.14 V. Mcn's strong-inversion overdrive raises vcn with temperature faster
+   than the sink's gate voltage falls. Mcn at 1.5 um wide lowers vcn, and held
+   SFDR went from 62.5 to 64.7 dB at ss_hot and from 60.9 to 63.6 dB at
+   ss_cold (with M2 at 84 um), while the settling error at ss_hot fell to
+   0.054 %.
+
+1.26 Loop damping and bias filters for noise
+   Cx and the shift bypass at 56 um and 50 um, the vbn bypass at 42 um and
+   Ci at 56 um gave 58.1 dB of SNR at ff_hot but cost about 2 dB of held SFDR
+   at ss_hot, and the larger Ci and vbn bypass slowed the reference loop until
+   the start-up guard stopped the sfdr testbench at ss_hot (vcm moving by
+   0.13 mV). Cx and the shift bypass are at 50 um, the vbn bypass at 42 um
+   and Ci is kept at 40 um.
+
+1.27 M2 at 84 um at the fast hot crossing
+   With M2 at 84 um and the changes of notes 1.25 and 1.26, held SFDR met
+   63 dB at every corner (63.2 dB worst, ss_hot), but at ff, 85 C and 1.08 V,
+   inside the specified ranges, it was 58.7 dB against 61.1 dB with 72 um.
+   The wider M2 lowers VSG2 and takes drain-source voltage from M1, which has
+   least room at the fast hot corner. M2 is back at 72 um, which gave 61.7 dB
+   at that crossing and 62.7 dB at ss_hot (schematic with estimated loads).
+
 2 Switch, bootstrap and clock generator
 ---------------------------------------
 
@@ -215,6 +271,12 @@ its fix. All runs were schematic simulations in ngspice.
    because the limit there is the opening with a moving input and not the
    change of Ron over the swing. The switch stays at 70 um.
 
+2.17 Switch width and the track-start kick
+   Narrower switches raised held SFDR at ss_cold (62.7 dB at 50 um and
+   63.6 dB at 40 um, from 60.9 dB at 70 um) but cost 0.4 dB at ss_hot, and
+   40 um took the settling error at ss_hot from 0.078 to 0.108 %, because Ron
+   adds to the settling time constant. The switch is 60 um.
+
 3 Testbenches
 -------------
 
@@ -277,3 +339,12 @@ its fix. All runs were schematic simulations in ngspice.
    20 ns filter (0.2 pF) settles with vcm itself: 0.03 mV of drift at
    ss_cold with the level held at 0.95 us. Every whole-circuit testbench now
    holds it at 1.0 us.
+
+3.8 Per-device noise of the kit's OSDI devices
+   The integrated plot (noise2) of ngspice-45 gave M1 a device total of
+   164 uV at ff_hot against 95.5 uV for the whole circuit. For OSDI devices
+   the device total shares its storage with the input-referred integral of
+   the device's first noise source, so it holds neither figure. The densities
+   of the noise1 plot are correct, so the noise testbench writes them to
+   noise.raw and measure.noise integrates them by contributor. The groups add
+   up to the .noise total within 0.03 %.

@@ -21,7 +21,7 @@ set mos_table {
     xbias.xmnp      sg13_lv_nmos    1        0.5     1
     xbias.xmpd      sg13_lv_pmos    4        0.5     1
     xbias.xmps      sg13_lv_pmos    4        0.5     1
-    xbias.xmcn      sg13_lv_nmos    0.9      4       1
+    xbias.xmcn      sg13_lv_nmos    1.5      4       1
     xbias.xmr       sg13_lv_pmos    11.54    0.5     2
     xbias.xmcv      sg13_lv_nmos    5        0.5     1
     xbias.xmbv      sg13_lv_nmos    5        0.5     1
@@ -31,7 +31,7 @@ set mos_table {
     xfvf.xmls       sg13_lv_pmos    7.7      0.13    7
     xfvf.xmc        sg13_lv_nmos    300      0.5     60
     xfvf.xmb        sg13_lv_nmos    300      0.5     60
-    xsw.xmsw        sg13_lv_nmos    70       0.13    14
+    xsw.xmsw        sg13_lv_nmos    60       0.13    12
 }
 
 #   instance        w       l       segments
@@ -48,9 +48,9 @@ set res_table {
 set cap_table {
     xbias.xci       40      1
     xfvf.xcrep      26      1
-    xfvf.xcls       36      1
-    xfvf.xcx        44      1
-    xfvf.xcbn       30      1
+    xfvf.xcls       50      1
+    xfvf.xcx        50      1
+    xfvf.xcbn       42      1
     xfvf.xcbc       30      1
     xhold           18.2    4
 }
