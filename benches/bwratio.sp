@@ -56,29 +56,30 @@ xhold_so vhold_so vss                                       cacfol_hold_cap
 xq_so    vhold_so vss cap_cmim w=8.2u l=8.2u
 bgate_so gate_so 0  v = 0.93 * (v(vdd) + v(vout_so))
 
+
 * wire loads of the drawn core, each net's total from its extraction
-* (make extract, then layout/net_caps.py, layout of commit 709c2a0)
-cw_vout_gb   vout_gb   vss cparasitic c=116.7f
-cw_vhold_gb  vhold_gb  vss cparasitic c=31.4f
-cw_x_gb      x_gb      vss cparasitic c=23.8f
-cw_vbn_gb    vbn_gb    vss cparasitic c=84.3f
-cw_vcn_gb    vcn_gb    vss cparasitic c=86.7f
-cw_iref_gb   iref_gb   vss cparasitic c=26.4f
-cw_vcm_gb    vcm_gb    vss cparasitic c=6.8f
-cw_vout_st   vout_st   vss cparasitic c=116.7f
-cw_vhold_st  vhold_st  vss cparasitic c=31.4f
-cw_x_st      x_st      vss cparasitic c=23.8f
-cw_vbn_st    vbn_st    vss cparasitic c=84.3f
-cw_vcn_st    vcn_st    vss cparasitic c=86.7f
-cw_iref_st   iref_st   vss cparasitic c=26.4f
-cw_vcm_st    vcm_st    vss cparasitic c=6.8f
-cw_vout_so   vout_so   vss cparasitic c=116.7f
-cw_vhold_so  vhold_so  vss cparasitic c=31.4f
-cw_x_so      x_so      vss cparasitic c=23.8f
-cw_vbn_so    vbn_so    vss cparasitic c=84.3f
-cw_vcn_so    vcn_so    vss cparasitic c=86.7f
-cw_iref_so   iref_so   vss cparasitic c=26.4f
-cw_vcm_so    vcm_so    vss cparasitic c=6.8f
+* (make extract, then layout/net_caps.py, layout of commit 2cf766b)
+xcw_vout_gb   vout_gb   vss cparasitic c=114.7f
+xcw_vhold_gb  vhold_gb  vss cparasitic c=29.6f
+xcw_x_gb      x_gb      vss cparasitic c=27.2f
+xcw_vbn_gb    vbn_gb    vss cparasitic c=88.4f
+xcw_vcn_gb    vcn_gb    vss cparasitic c=89.9f
+xcw_iref_gb   iref_gb   vss cparasitic c=26.6f
+xcw_vcm_gb    vcm_gb    vss cparasitic c=6.8f
+xcw_vout_st   vout_st   vss cparasitic c=114.7f
+xcw_vhold_st  vhold_st  vss cparasitic c=29.6f
+xcw_x_st      x_st      vss cparasitic c=27.2f
+xcw_vbn_st    vbn_st    vss cparasitic c=88.4f
+xcw_vcn_st    vcn_st    vss cparasitic c=89.9f
+xcw_iref_st   iref_st   vss cparasitic c=26.6f
+xcw_vcm_st    vcm_st    vss cparasitic c=6.8f
+xcw_vout_so   vout_so   vss cparasitic c=114.7f
+xcw_vhold_so  vhold_so  vss cparasitic c=29.6f
+xcw_x_so      x_so      vss cparasitic c=27.2f
+xcw_vbn_so    vbn_so    vss cparasitic c=88.4f
+xcw_vcn_so    vcn_so    vss cparasitic c=89.9f
+xcw_iref_so   iref_so   vss cparasitic c=26.6f
+xcw_vcm_so    vcm_so    vss cparasitic c=6.8f
 
 * ----------------------------------------------------------------------------
 * Run

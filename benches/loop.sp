@@ -85,6 +85,37 @@ xfvf_r  vddr vss vin_r vout_r x_r x_r vbn_r vcn_r   cacfol_fvf
 xsw_r   vout_r vhold_r vss vss                      cacfol_switch
 xhold_r vhold_r vss                                 cacfol_hold_cap
 
+* wire loads of the drawn core, each net's total from its extraction
+* (make extract, then layout/net_caps.py, layout of commit 2cf766b)
+xcw_vout_t    vout_t    vss cparasitic c=114.7f
+xcw_vhold_t   vhold_t   vss cparasitic c=29.6f
+xcw_x_t       x_t       vss cparasitic c=27.2f
+xcw_vbn_t     vbn_t     vss cparasitic c=88.4f
+xcw_vcn_t     vcn_t     vss cparasitic c=89.9f
+xcw_iref_t    iref_t    vss cparasitic c=26.6f
+xcw_vcm_t     vcm_t     vss cparasitic c=6.8f
+xcw_vout_h    vout_h    vss cparasitic c=114.7f
+xcw_vhold_h   vhold_h   vss cparasitic c=29.6f
+xcw_x_h       x_h       vss cparasitic c=27.2f
+xcw_vbn_h     vbn_h     vss cparasitic c=88.4f
+xcw_vcn_h     vcn_h     vss cparasitic c=89.9f
+xcw_iref_h    iref_h    vss cparasitic c=26.6f
+xcw_vcm_h     vcm_h     vss cparasitic c=6.8f
+xcw_vout_b    vout_b    vss cparasitic c=114.7f
+xcw_vhold_b   vhold_b   vss cparasitic c=29.6f
+xcw_x_b       x_b       vss cparasitic c=27.2f
+xcw_vbn_b     vbn_b     vss cparasitic c=88.4f
+xcw_vcn_b     vcn_b     vss cparasitic c=89.9f
+xcw_iref_b    iref_b    vss cparasitic c=26.6f
+xcw_vcm_b     vcm_b     vss cparasitic c=6.8f
+xcw_vout_r    vout_r    vss cparasitic c=114.7f
+xcw_vhold_r   vhold_r   vss cparasitic c=29.6f
+xcw_x_r       x_r       vss cparasitic c=27.2f
+xcw_vbn_r     vbn_r     vss cparasitic c=88.4f
+xcw_vcn_r     vcn_r     vss cparasitic c=89.9f
+xcw_iref_r    iref_r    vss cparasitic c=26.6f
+xcw_vcm_r     vcm_r     vss cparasitic c=6.8f
+
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------

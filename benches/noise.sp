@@ -30,6 +30,16 @@ xquant vhold vss cap_cmim w=8.2u l=8.2u
 * the boosted gate has no DC path in track, so a bench source holds it at k (vdd + vout)
 bgate  gate 0    v = 0.93 * (v(vdd) + v(vout))
 
+* wire loads of the drawn core, each net's total from its extraction
+* (make extract, then layout/net_caps.py, layout of commit 2cf766b)
+xcw_vout      vout      vss cparasitic c=114.7f
+xcw_vhold     vhold     vss cparasitic c=29.6f
+xcw_x         x         vss cparasitic c=27.2f
+xcw_vbn       vbn       vss cparasitic c=88.4f
+xcw_vcn       vcn       vss cparasitic c=89.9f
+xcw_iref      iref      vss cparasitic c=26.6f
+xcw_vcm       vcm       vss cparasitic c=6.8f
+
 * ----------------------------------------------------------------------------
 * Hold capacitance and temperature for the kT/C comparison
 * ----------------------------------------------------------------------------

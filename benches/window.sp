@@ -31,15 +31,16 @@ xhold   vhold vss                                cacfol_hold_cap
 xquant  vhold vss cap_cmim w=8.2u l=8.2u
 bgate   gate 0    v = 0.93 * (v(vdd) + v(vout))
 
+
 * wire loads of the drawn core, each net's total from its extraction
-* (make extract, then layout/net_caps.py, layout of commit 709c2a0)
-cw_vout      vout      vss cparasitic c=116.7f
-cw_vhold     vhold     vss cparasitic c=31.4f
-cw_x         x         vss cparasitic c=23.8f
-cw_vbn       vbn       vss cparasitic c=84.3f
-cw_vcn       vcn       vss cparasitic c=86.7f
-cw_iref      iref      vss cparasitic c=26.4f
-cw_vcm       vcm       vss cparasitic c=6.8f
+* (make extract, then layout/net_caps.py, layout of commit 2cf766b)
+xcw_vout      vout      vss cparasitic c=114.7f
+xcw_vhold     vhold     vss cparasitic c=29.6f
+xcw_x         x         vss cparasitic c=27.2f
+xcw_vbn       vbn       vss cparasitic c=88.4f
+xcw_vcn       vcn       vss cparasitic c=89.9f
+xcw_iref      iref      vss cparasitic c=26.6f
+xcw_vcm       vcm       vss cparasitic c=6.8f
 
 * ----------------------------------------------------------------------------
 * Run
