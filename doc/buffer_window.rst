@@ -23,7 +23,7 @@ section II, with a resistor and a current source in place of the follower M3,
 because a PMOS follower's VSG would leave the sink no room at 1.08 V. Ils is
 copied from a replica of M2 loaded by Rrep, so the shift follows V(g2). It is
 0.19 V at ss_cold and 0.33 V at ff_hot, which follows the room above the
-sink. A cap_cmim of 1.9 pF across Rls keeps the shifter's noise and
+sink. A cap_cmim of 3.7 pF across Rls keeps the shifter's noise and
 Rls out of M2's gate, and both shifter devices carry source resistors in the
 ratio of the mirror.
 
@@ -42,16 +42,16 @@ The sizes are given in the following table.
      - W 72 um, L 0.13 um, 12 fingers
      - shunt device, VSD,sat 0.16 to 0.21 V, low overdrive for the track-start step
    * - shifter source (xmls, xrsls)
-     - W 7.7 um, L 0.13 um, 7 fingers; rppd W 3.5 um, L 11 um, about 0.8 kohm
+     - W 7.7 um, L 0.13 um, 7 fingers; 7 rppd units W 1 um, L 22 um in parallel, about 0.8 kohm
      - 3.5 x replica, Ils 81 uA (ss_cold) to 172 uA (ff_hot)
    * - shifter resistor (xrls)
      - rppd W 2 um, L 16 um, about 2.1 kohm
      - Vshift = Ils x Rls
    * - shifter bypass (xcls)
-     - cap_cmim 36 um x 36 um, 1.9 pF, x to d1
-     - shunts Rls above about 40 MHz
+     - cap_cmim 50 um x 50 um, 3.7 pF, x to d1
+     - shunts Rls above about 20 MHz
    * - replica (xmrep, xrsrep, xrrep)
-     - W 2.2 um, L 0.13 um; rppd W 1 um, L 11 um and L 46 um
+     - W 2.2 um, L 0.13 um, 2 fingers; 2 rppd units W 1 um, L 22 um in parallel, and rppd W 1 um, L 46 um
      - M2's VSG at 25 to 53 uA, Ils proportional to V(g2)
    * - xcrep
      - cap_cmim 26 um x 26 um, 1 pF, rep to vdd
@@ -60,11 +60,8 @@ The sizes are given in the following table.
      - W 300 um, L 0.5 um, 60 fingers each
      - Ib + Ils = 15 x iref
    * - Cx (xcx)
-     - cap_cmim 44 um x 44 um, 2.9 pF, d1 to vdd
-     - loop compensation
-   * - wire loads
-     - 20 fF on d1, 30 fF on vout
-     - estimates, removed once the core is drawn
+     - cap_cmim 50 um x 50 um, 3.7 pF, d1 to vdd
+     - loop compensation, damped for noise
    * - replica (xmr)
      - W 11.54 um, L 0.5 um, two fingers of M1 at 12.5 uA
      - VSG1 at the buffer's current density

@@ -133,3 +133,201 @@ outcome.
        settling constant apart, and print sfdr_error_db as an absolute value.
      - model bench and model_sfdr row, listed as not built in the pending
        list
+
+3 Review of the first circuit
+-----------------------------
+
+The first circuit was read as netlists and waveforms, its CI was run on a
+clean clone, and the sfdr testbench was run at cases outside the locked
+corners. The findings and their outcome are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Outcome and fix
+     - Covered by
+   * - R1
+     - Settling and track phase margin were judged at tt only, because a row
+       with samples runs only at its own corners.
+     - serious
+     - The locked rows now hold at all five corners, with settling_mismatch
+       and pm_track_mismatch carrying the 8 seeds at tt.
+     - settle and loop testbenches at every corner
+   * - R2
+     - Held SFDR had about 1 dB of margin at low supply (61.1 dB at ss_cold,
+       60.9 dB at ff, 85 C and 1.08 V), and sfdr_mismatch gave 59.35 dB at
+       its sixth seed at ss_cold.
+     - serious
+     - Fixed. The sink's cascode ran short of room when hot and its lower
+       device when cold, so xmcn was widened to lower vcn (design failures,
+       note 1.25), and the switch is 60 um (note 2.17). M2 stays at 72 um,
+       because 84 um gave 58.7 dB at ff, 85 C and 1.08 V (note 1.27). On the
+       extracted core (CI run on commit 29d7d0d) held SFDR is 62.78 dB at
+       worst (ss_hot) and sfdr_mismatch 63.42 dB at worst. The 63 dB design
+       target is missed by 0.2 dB at ss_hot.
+     - sfdr and sfdr_mismatch rows on the extracted core; crossing runs
+   * - R3
+     - SNR had 0.36 dB of margin at ff_hot.
+     - serious
+     - Fixed. The noise testbench prints its total by contributor
+       (measure.noise, because ngspice's own per-device totals are wrong
+       for the PDK's OSDI devices). M1 and M2 led, and both follow the loop's
+       damping, so Cx and the shift bypass went to 3.7 pF and the vbn bypass
+       to 42 um. SNR at ff_hot is 58.00 dB (CI run on commit 29d7d0d),
+       with M1 52.6 uV, M2 40.7 uV, bias 31.4 uV and source 31.5 uV.
+     - noise testbench (snr row) at every corner, with its breakdown
+   * - R4
+     - The stability of the bias reference loop was not shown.
+     - serious
+     - Fixed. The loop testbench opens the reference loop between
+       vbn_drive and vbn and prints pm_bias_deg, held at 55 deg by a row of
+       the project's own at every corner: 64.67 deg at worst (ff_hot, CI
+       run on commit 29d7d0d).
+     - loop testbench, row pm_bias at every corner
+   * - R5
+     - The shift source and its replica, and their source resistors, were
+       ratioed by unequal units.
+     - minor
+     - xmls and xmrep are 7 and 2 fingers of 1.1 um, and their source
+       resistors 7 and 2 equal rppd segments in one array.
+     - sfdr_mismatch at ss_cold; LVS of the drawn core
+   * - R6
+     - The source-tied buffer is a copy of the product buffer, so a resize
+       of one could break the comparison unseen.
+     - minor
+     - M1's well tie stays inside cacfol_fvf. A test checks that the two
+       netlists differ only in M1's well terminal.
+     - tests/test_source_tied.py; the bw_ratio fault
+   * - R7
+     - Five whole-circuit testbenches repeated the driving stage, and two
+       had no start-up guard.
+     - minor
+     - One included driving stage and one guard script serve all of them.
+       The start-up was cut from 1.45 to 1.0 us with a 20 ns level filter
+       (design failures, note 3.7).
+     - every whole-circuit testbench
+   * - R8
+     - The drawn core held the bootstrap, which the specification does not
+       name.
+     - minor
+     - The core is bias, buffer, switch and hold capacitor, with vout and
+       the switch gate as ports; the bootstrap moved to the top level.
+     - signoff/core.toml (DRC, LVS, extracted track bandwidth)
+   * - R9
+     - CI time: 127 CPU-minutes for the schematic alone, with extraction,
+       a 2-core machine and a 120-minute limit ahead.
+     - serious
+     - Start-up shortened (R7), extracted fingers merged back into one
+       device each (300 to 41 devices), so an extracted whole-circuit run
+       takes about as long as a schematic one. The whole CI took 17 min 47 s and 107 CPU-minutes
+       on 8 cores (clean clone of commit 29d7d0d).
+     - ``time`` of .ci/run, recorded in the README
+   * - R10
+     - A bandwidth cut for noise breaks settling at ss_hot before track_bw.
+     - serious
+     - No bandwidth was cut. The noise came down through the
+       loop's damping and the bias filters, and settling on the extracted
+       core is 0.063 % at worst (ss_cold) and 0.046 % at ss_hot (CI run on
+       commit 29d7d0d), against 0.080 % at ss_hot before the resize.
+     - settling row at every corner on the extracted core
+   * - R11
+     - A hold-capacitor fault in the schematic alone would move no model
+       figure once the core is drawn.
+     - serious
+     - Not built yet. The fault comes with the model and must patch the
+       schematic and the layout script alike.
+     - listed in the pending list
+   * - R12
+     - A well port in the core would hide the first fault.
+     - serious
+     - As R6. The first fault still patches cacfol_fvf and is caught by
+       bw_ratio.
+     - the fvf_well_on_vout fault
+   * - R13
+     - The core's own wire load on vhold would be an extra device in LVS.
+     - minor
+     - Every wire load left the four drawn blocks and the core. The block
+       testbenches carry the extracted capacitance of their ports.
+     - LVS of the drawn core
+   * - R14
+     - The kit's deck was read as having no LU.b.
+     - minor
+     - Checked: the deck run by signoff's DRC has LU.b and catches the
+       planted dropped tie. The project's script counts it too.
+     - the switch_tie_dropped fault; ``make rules``
+   * - R15
+     - Opening the bias reference loop needs two ports where vbn was one.
+     - minor
+     - cacfol_bias has the port vbn_drive (the follower's output), joined
+       to vbn in the core.
+     - loop testbench
+   * - R16
+     - The plan's area line was out of date.
+     - minor
+     - The drawn core is 139.0 by 136.8 um (19,015 um2 from signoff).
+     - core layout document, section 1
+
+4 Findings of the corner and layout work
+----------------------------------------
+
+The corner, crossing and layout work raised the cases in the following
+table, each shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Outcome and fix
+     - Covered by
+   * - 13
+     - M2 at 84 um met 63 dB at every corner but gave 58.7 dB of held SFDR
+       at ff, 85 C and 1.08 V, a point inside the specified ranges.
+     - serious
+     - M2 stays at 72 um (design failures, note 1.27). The case is kept as
+       the row sfdr_low_supply: 62.07 dB on the extracted core.
+     - sfdr_low_supply row; crossing runs
+   * - 14
+     - The drawn core puts 115 fF on vout against the 30 fF that the
+       schematic's estimate carried, so margins judged with the estimate
+       were optimistic.
+     - serious
+     - Every whole-circuit row runs on the extracted core, and the block
+       testbenches load their ports with the extracted totals.
+     - sfdr, settling and track_bw rows on the extracted core
+   * - 15
+     - ngspice's per-device noise totals read 164 uV for M1 against a
+       95.5 uV circuit total, so a breakdown taken from them would point at
+       the wrong device.
+     - serious
+     - measure.noise integrates the written densities itself and fails
+       when the groups miss the total by more than 1 %.
+     - noise testbench; tests of measure.noise
+   * - 16
+     - signoff runs no command testbench that leaves $SIGNOFF_NETLIST
+       unread, so the project's LU.b and wide-metal counts cannot be rows
+       that it measures.
+     - serious
+     - The rows stay open with a reason that starts with 'tool:', and
+       ``make rules`` fails CI on any count. The PDK's deck in the DRC check
+       covers LU.b as well.
+     - ``make rules`` in CI; the switch_tie_dropped fault
+   * - 17
+     - The static HD2 of the buffer is -56.9 dBc at ff, 85 C and 1.08 V,
+       6 dB worse than at its own corner.
+     - minor
+     - Kept as the row buffer_static_hd2_low_supply, listed as unmet with
+       the row it follows. Held SFDR there is 62.07 dB.
+     - buffer_static_hd2_low_supply row
+   * - 18
+     - Settling at ss with bcs passives and -40 C is 0.098 % against
+       0.1 %.
+     - minor
+     - Met. Recorded with the crossing runs, where it is rerun.
+     - ``make crossings``

@@ -27,7 +27,17 @@ trackbw       time vsrc time      ``--tones F1,F2,... --window T FILE``         
               vhold
 settle        time vhold time     ``--steps T1,T2,... --before 0.5e-9``           error_pct
               phi_t               ``[--threshold V] FILE``
+noise         ngspice ASCII raw   ``--group NAME=PREFIX[,PREFIX] ...``            vn_NAME_uv, vn_other_uv,
+              of noise1           ``[--tolerance 0.01] FILE``                     vn_sum_uv
 ============  ==================  ==============================================  ==================================
+
+The noise entry point reads the output noise densities of every device that
+the noise testbench writes, integrates each over frequency with power-law
+segments, as ngspice does for its own total, and adds the devices into groups
+by the prefix of their instance path. It stops when a device falls in two
+groups or when the groups and the rest miss onoise_spectrum's integral by
+more than the tolerance. ngspice's own per-device totals of the PDK's OSDI
+devices are not used, because they read wrong (design failures, note 3.8).
 
 The figures are defined as follows.
 

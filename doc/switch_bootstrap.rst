@@ -5,7 +5,7 @@ Sampling switch, bootstrap and clock phases
 1 Design
 ========
 
-The sampling switch is one sg13_lv_nmos, 70 um wide at 0.13 um, with its
+The sampling switch is one sg13_lv_nmos, 60 um wide at 0.13 um, with its
 drain on the buffer output (vout), its source on vhold and its body on the
 substrate. The hold capacitor is four equal 0.5 pF cap_cmim units with the top
 plate on vhold.

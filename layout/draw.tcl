@@ -224,34 +224,29 @@ proc tab_place {bbox x} {
     return [expr {min(max($x, $x1 + 2.0), $x2 - 2.0)}]
 }
 
-proc top_tab {bbox x side} {
+# pad on layer beside the plate, offset from its edge, stacked down to a
+# Metal4 run back to x
+proc plate_tab {bbox x side layer level offset half inset reach via} {
     lassign $bbox x1 y1 x2 y2
     set tx [tab_place $bbox $x]
     if {$side eq "up"} {
-        set y [expr {$y2 + 1.9}]
-        rect m6 [expr {$tx - 1.0}] [expr {$y2 - 2.0}] [expr {$tx + 1.0}] [expr {$y + 0.7}]
+        set y [expr {$y2 + $offset}]
+        rect $layer [expr {$tx - $half}] [expr {$y2 - $inset}] [expr {$tx + $half}] [expr {$y + $reach}]
     } else {
-        set y [expr {$y1 - 1.9}]
-        rect m6 [expr {$tx - 1.0}] [expr {$y - 0.7}] [expr {$tx + 1.0}] [expr {$y1 + 2.0}]
+        set y [expr {$y1 - $offset}]
+        rect $layer [expr {$tx - $half}] [expr {$y - $reach}] [expr {$tx + $half}] [expr {$y1 + $inset}]
     }
-    stack $tx $y 4 6 1.0
+    stack $tx $y 4 $level $via
     wire m4 0.6 $tx $y $x $y
     return [list $x $y]
 }
 
+proc top_tab {bbox x side} {
+    return [plate_tab $bbox $x $side m6 6 1.9 1.0 2.0 0.7 1.0]
+}
+
 proc bottom_tab {bbox x side} {
-    lassign $bbox x1 y1 x2 y2
-    set tx [tab_place $bbox $x]
-    if {$side eq "up"} {
-        set y [expr {$y2 + 1.4}]
-        rect m5 [expr {$tx - 0.8}] [expr {$y2 - 0.5}] [expr {$tx + 0.8}] [expr {$y + 0.6}]
-    } else {
-        set y [expr {$y1 - 1.4}]
-        rect m5 [expr {$tx - 0.8}] [expr {$y - 0.6}] [expr {$tx + 0.8}] [expr {$y1 + 0.5}]
-    }
-    stack $tx $y 4 5 0.6
-    wire m4 0.6 $tx $y $x $y
-    return [list $x $y]
+    return [plate_tab $bbox $x $side m5 5 1.4 0.8 0.5 0.6 0.6]
 }
 
 # the x in [x1, x2] nearest to want that keeps 2.5 um from every x in taken

@@ -9,55 +9,83 @@ cap_cmim hold capacitor. A cascode mirror biases the buffer from a reference
 current, and an inverter-based clock generator turns the bench clock into
 non-overlapping track and hold phases. The product has no logic and no trim.
 
+The core (bias, buffer, switch and hold capacitor) is drawn and extracted.
+The bootstrap and the clock generator beside it are schematics.
+
 ```
             vcm (input level for the driver)
              ^
-   iref ->[ bias ]--vbn,vcn-----------+
-                                       |
-   vin --50R-->[ fvf: M1 gate=well ]--vout-->[ switch + bootstrap ]--vhold--> quantizer
-                                                ^        ^                |
-   clk -->[ clockgen ]--phi_t, phi_h, inverses--+--------+             [ hold_cap 2 pF ]
+   +---------|------------------ cacfol_core (drawn) -------------------+
+   |         |                                                           |
+   | iref ->[ bias ]--vbn,vcn-----+                                      |
+   |                              |                                      |
+   | vin --50R-->[ fvf: M1 gate=well ]--vout-->[ switch ]--vhold--+-----------> quantizer
+   |                                     |         ^ gate          |     |
+   |                                     |         |        [ hold_cap 2 pF ]
+   +-------------------------------------|---------|-----------------+
+                                         v         |
+   clk -->[ clockgen ]--phases-->[ bootstrap ]-----+
 ```
 
 ## 1 Results
 
-All figures come from one run, `signoff run -j 8 signoff/cacfol.toml` on
-commit 1a0a980 (2026-12-25), on the schematic with estimated wire loads;
-the core is not drawn yet, so nothing here is from an extracted layout or from
-the model. Corners are tt, ss_hot, ss_cold, ff_cold and ff_hot; rows marked
-with seeds also ran 8 mismatch samples at tt. The worst value is given with
-where it fell.
+The table gives the worst value of every row over its corners and seeds, from
+the CI run of `.ci/run` on a clean clone of commit 29d7d0d (2026-12-25),
+which ran `signoff run signoff/cacfol.toml` and `signoff run signoff/core.toml`.
+Whole-circuit rows (sfdr, settle, trackbw, power) simulate the extracted
+core with the bootstrap and clock generator as schematics ("extracted"
+below). Block rows (loop, noise, bwratio, window) simulate the schematic of
+the buffer and bias with the extracted capacitance of their ports as loads
+("schematic"). Corners are tt, ss_hot, ss_cold, ff_cold and ff_hot; the
+mismatch rows ran 8 fixed seeds at the corner named. Nothing here is from the
+model, which is not built yet.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| SNDR of held samples, 0.2 Vpp at 36.875 MHz, 80 MS/s (function_tt) | at least 50 dB | 64.88 dB | tt | met, schematic |
-| held samples reproduce the sine, every corner (function) | at least 40 dB | 60.45 dB | ss_cold | met, schematic |
-| SFDR of held samples (sfdr) | at least 60 dB | 61.12 dB | ss_cold | met, schematic |
-| SFDR of held samples, stretch | at least 66 dB | 61.12 dB | ss_cold | missed stretch, schematic |
-| SNR, .noise and kT/C (snr) | at least 57 dB | 57.36 dB | ff_hot | met, schematic |
-| track-mode bandwidth into the hold capacitor (track_bw) | at least 250 MHz | 474.7 MHz | ss_hot | met, schematic |
-| error after a 0.2 V step, end of track (settling) | at most 0.1 % | 0.033 % | tt, 8 seeds | met, schematic |
-| loop phase margin in track (pm_track) | at least 55 deg | 60.09 deg | tt, 8 seeds | met, schematic |
-| loop phase margin in hold (pm_hold) | at least 55 deg | 73.26 deg | ff_cold | met, schematic |
-| bandwidth, gate-body over source-tied (bw_ratio) | at least 1.15 | 1.221 | tt | met, schematic |
-| bandwidth ratio, stretch | at least 1.4 | 1.221 | tt | missed stretch, schematic |
-| supply power, clock running (power) | at most 1.3 mW | 1.202 mW | tt, 8 seeds | met, schematic |
-| bootstrap drain-source voltage, supply ramp included (boot_vds) | at most 1.5 V | 1.460 V | ff_cold | met, schematic |
-| bootstrap gate-source or gate-drain voltage (boot_vgs) | at most 1.65 V | 1.458 V | ff_cold | met, schematic |
-| static HD2 of the buffer over +-0.1 V (buffer_static_hd2) | at most -70 dBc | -62.37 dBc | ff_hot | missed, in `signoff/pending` |
-| model SFDR against transistor SFDR (model_sfdr) | at most 3 dB | none | | not built, in `signoff/pending` |
+| row | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| SNDR of held samples, 0.2 Vpp at 36.875 MHz, 80 MS/s (function_tt) | at least 50 dB | 64.78 dB | tt | extracted | met |
+| held samples reproduce the sine, every corner (function) | at least 40 dB | 62.24 dB | ss_hot | extracted | met |
+| SFDR of held samples (sfdr) | at least 60 dB | 62.78 dB | ss_hot | extracted | met |
+| SFDR of held samples, 8 seeds (sfdr_mismatch) | at least 60 dB | 63.42 dB | ss_cold, seed 8 | extracted | met |
+| SFDR of held samples at ff, 85 C, 1.08 V (sfdr_low_supply, own row) | at least 60 dB | 62.07 dB | ff_hot at 1.08 V | extracted, crossing run | met |
+| SFDR of held samples, stretch | at least 66 dB | 62.78 dB | ss_hot | extracted | missed stretch |
+| SNR, .noise and kT/C, an estimate (snr) | at least 57 dB | 58.00 dB | ff_hot | schematic | met |
+| track-mode bandwidth into the hold capacitor (track_bw) | at least 250 MHz | 457.5 MHz | ss_hot | extracted | met |
+| track-mode bandwidth of the core alone (core track_bw) | at least 250 MHz | 486.0 MHz | ss_hot | extracted | met |
+| error after a 0.2 V step, end of track (settling) | at most 0.1 % | 0.063 % | ss_cold | extracted | met |
+| settling, 8 seeds (settling_mismatch) | at most 0.1 % | 0.045 % | tt, seed 6 | extracted | met |
+| loop phase margin in track (pm_track) | at least 55 deg | 64.36 deg | ff_hot | schematic | met |
+| pm_track, 8 seeds (pm_track_mismatch) | at least 55 deg | 64.65 deg | tt, seed 4 | schematic | met |
+| loop phase margin in hold (pm_hold) | at least 55 deg | 76.06 deg | ff_hot | schematic | met |
+| bias reference loop phase margin (pm_bias, own row) | at least 55 deg | 64.67 deg | ff_hot | schematic | met |
+| bandwidth, gate-body over source-tied (bw_ratio) | at least 1.15 | 1.232 | tt | schematic | met |
+| bandwidth ratio, stretch | at least 1.4 | 1.232 | tt | schematic | missed stretch |
+| supply power, clock running, 8 seeds (power) | at most 1.3 mW | 1.179 mW | tt, seed 2 | extracted | met |
+| bootstrap drain-source voltage, supply ramp included (boot_vds, own row) | at most 1.5 V | 1.460 V | ff_cold | extracted | met |
+| bootstrap gate-source or gate-drain voltage (boot_vgs, own row) | at most 1.65 V | 1.461 V | ff_cold | extracted | met |
+| static HD2 of the buffer over +-0.1 V (buffer_static_hd2, own row) | at most -70 dBc | -62.45 dBc | ff_hot | schematic | missed, in `signoff/pending` |
+| the same at ff, 85 C, 1.08 V (buffer_static_hd2_low_supply, own row) | at most -70 dBc | -56.89 dBc | ff_hot at 1.08 V | schematic, crossing run | missed, in `signoff/pending` |
+| model SFDR against transistor SFDR (model_sfdr) | at most 3 dB | none | | | not built, in `signoff/pending` |
 
-The planted fault (M1's well tied to vout) is caught by the bw_ratio row.
-That run ended in SIGNOFF FAIL only because `signoff/pending` still listed
-the sfdr row, which the run met; the row has since been taken out. The layout,
-the model and the datasheet are not built yet, and every open item stands in
-`signoff/pending` with its reason.
+The two rows at ff_hot and 1.08 V were added after that CI run, from the
+crossing runs (`make crossings` on the same commit). The drawn core is clean
+in the PDK's DRC deck, matches its schematic in LVS, and is 151.0 by 144.8 um
+(21,865 um2 from signoff). The project's LU.b and wide-metal spacing counts
+are zero (`make rules`); signoff cannot measure them as rows, which stand in
+`signoff/pending` with a reason that starts with 'tool:'. Both planted faults
+are caught: M1's well tied to vout fails bw_ratio, and the dropped p-tap ring
+around the switch fails DRC on LU.b. Both configurations end in SIGNOFF OPEN,
+because the model, its row and the open rows above stand in
+`signoff/pending`.
+
+![Drawn core](doc/layout_core.png)
+
+The drawn core, from `make layout-plot` (layout of commit 2cf766b).
 
 ![Spectrum of held samples at tt](doc/spectrum_tt.png)
 
 The spectrum of 128 held samples at tt (`make sfdr` on commit 1a0a980,
-schematic): SFDR 65.42 dB, SNDR 64.88 dB, HD2 -65.42 dBc at 6.25 MHz, HD3
--75.29 dBc.
+schematic with estimated wire loads, before the core was drawn): SFDR
+65.42 dB, SNDR 64.88 dB, HD2 -65.42 dBc at 6.25 MHz, HD3 -75.29 dBc.
 
 ## 2 Blocks
 
@@ -66,27 +94,29 @@ them with their ports.
 
 | block | ports | content |
 |---|---|---|
-| cacfol | vdd vss vin vhold clk iref vcm | core and clock generator |
-| cacfol_core | vdd vss vin vhold iref vcm phi_t phi_tb phi_h phi_hb | bias, buffer, switch, bootstrap, hold capacitor |
-| cacfol_bias | vdd vss iref vbn vcn vcm | cascode mirror, vcm replica of M1 |
-| cacfol_fvf | vdd vss vin vout x g2 vbn vcn | gate-body driven FVF |
+| cacfol | vdd vss vin vhold clk iref vcm | core, bootstrap and clock generator |
+| cacfol_core | vdd vss vin vhold iref vcm vout gate | bias, buffer, switch, hold capacitor; the drawn unit |
+| cacfol_bias | vdd vss iref vbn vcn vcm vbn_drive | cascode mirror, vcm replica of M1; vbn_drive is the reference follower's output, joined to vbn in the core |
+| cacfol_fvf | vdd vss vin vout x g2 vbn vcn | gate-body driven level-shifted FVF |
 | cacfol_fvf_source_tied | vdd vss vin vout x g2 vbn vcn | the same buffer with M1's well on vout, for comparison only |
 | cacfol_switch | d s g vss | sampling switch |
 | cacfol_bootstrap | vdd vss vin_sw gate phi_t phi_tb phi_h phi_hb | boost capacitor and gate drive |
-| cacfol_hold_cap | top vss | 2 pF of cap_cmim |
+| cacfol_hold_cap | top vss | 2 pF of cap_cmim, four units |
 | cacfol_clockgen | vdd vss clk phi_t phi_tb phi_h phi_hb | non-overlapping phases |
 
 The input is driven at the vcm level that the bias block gives. clk high is
 track, and the switch opens on its falling edge. Held samples are read 0.5 ns
-before each track phase begins.
+before each track phase begins. The core is drawn by `layout/cacfol_core.tcl`
+from the PDK's Magic device generators.
 
 ## 3 Tools
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with numpy, matplotlib and pytest (`requirements.txt`), GNU make and
-`signoff`, the sign-off command of this machine (`signoff help`). `signoff run`
-ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed stands in `signoff/pending`.
+The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic
+and Netgen, Python 3 with numpy, matplotlib, pytest and klayout
+(`requirements.txt`), GNU make and patch, and `signoff`, the sign-off command
+of this machine (`signoff help`). `signoff run` ends in one verdict line, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`.
 
 ## 4 Commands
 
@@ -95,20 +125,39 @@ and SNDR, and writes the spectrum to `doc/spectrum_tt.png`:
 
     make sfdr
 
-The tests, as CI runs them (pytest on the measurement code, the pending list,
-then `signoff run` on every configuration in `signoff/`):
+The tests, as CI runs them (pytest on the measurement and layout scripts, the
+pending list, the layout and its finger-merged extraction, the project's rule
+counts, then `signoff run` on every configuration in `signoff/`):
 
     make test
 
-Other targets are `make window` (the buffer's headroom window at ff_hot and
-ss_cold) and `make clean`. One bench at one corner is run with
+`.ci/run` installs what the tests use and runs `make test`. On a clean clone
+of commit 29d7d0d with an empty HOME it took 17 min 47 s on 8 cores and
+107 CPU-minutes (user 106.1 plus sys 1.1 of `time`), against a budget of
+200 CPU-minutes, because a later machine may have only 2 cores. The two rows
+added after it run one more sfdr transient, about 4 CPU-minutes.
+
+Other targets are given in the following table.
+
+| target | what it does |
+|---|---|
+| `make layout` | draws the core into `build/layout/cacfol_core.gds` |
+| `make extract` | extracts the core and merges its fingers into `build/layout/cacfol_core.merged.spice` |
+| `make rules` | counts LU.b and wide-metal spacing violations of the built core, zero required |
+| `make layout-plot` | writes `doc/layout_core.png` |
+| `make crossings` | runs the crossing cases outside CI (about 32 CPU-minutes) |
+| `make window` | the buffer's headroom window at ff_hot and ss_cold |
+| `make clean` | removes `build/` |
+
+One bench at one corner is run with
 `signoff sim signoff/cacfol.toml BENCH --corner tt --samples 0`.
 
 ## 5 Documents
 
-- `doc/design_review.rst`: the review of the plan, with the failing case, the
-  fix and the bench that covers each finding.
+- `doc/design_review.rst`: the reviews of the plan and of the first circuit, with the failing case, the fix and the bench that covers each finding.
 - `doc/buffer_window.rst`: the buffer's headroom window and linearity.
 - `doc/switch_bootstrap.rst`: switch, bootstrap and clock generator.
-- `doc/measurement.rst`: definitions of the measured figures.
+- `doc/layout.rst`: the drawn core, its checks and its extraction.
+- `doc/crossings.rst`: the runs at the crossings of supply, temperature and passives.
+- `doc/measurement.rst`: definitions of the measured figures and the testbench drive.
 - `doc/design_failures.rst`: each design failure met, with its cause and fix.
