@@ -222,9 +222,9 @@ corners. The findings and their outcome are given in the following table.
        a 2-core machine and a 120-minute limit ahead.
      - serious
      - Start-up shortened (R7), extracted fingers merged back into one
-       device each (300 to 41 devices), so an extracted whole-circuit run
-       takes about as long as a schematic one. The whole CI took 17 min 47 s and 107 CPU-minutes
-       on 8 cores (clean clone of commit 29d7d0d).
+       device each (298 to 41 devices), so an extracted whole-circuit run
+       takes about as long as a schematic one. The whole CI took 16 min 47 s
+       and 108 CPU-minutes on 8 cores (clean clone of commit c1d518e).
      - ``time`` of .ci/run, recorded in the README
    * - R10
      - A bandwidth cut for noise breaks settling at ss_hot before track_bw.
@@ -268,7 +268,7 @@ corners. The findings and their outcome are given in the following table.
    * - R16
      - The plan's area line was out of date.
      - minor
-     - The drawn core is 139.0 by 136.8 um (19,015 um2 from signoff).
+     - The drawn core is 151.0 by 144.8 um (21,865 um2 from signoff).
      - core layout document, section 1
 
 4 Findings of the corner and layout work

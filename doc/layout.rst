@@ -15,7 +15,8 @@ or extraction output is committed.
 .. image:: layout_core.png
 
 The picture is made by ``make layout-plot`` from the built GDS. The core is
-139.0 by 136.8 um, and signoff gives an area of 19,015 um2.
+151.0 by 144.8 um, and signoff gives an area of 21,865 um2 (layout of commit
+c1d518e).
 
 2 Floorplan
 -----------
@@ -56,14 +57,14 @@ hint because Magic leaves it out of its GDS. Tap strips are 1 um wide.
 3 Checks
 --------
 
-The checks of the drawn core, from ``signoff run signoff/core.toml`` on the
-layout of commit 709c2a0, are given in the following table.
+The checks of the drawn core, from ``signoff run signoff/core.toml`` in the
+CI run on a clean clone of commit c1d518e, are given in the following table.
 
 ==========================  =================================================
 Check                       Result
 ==========================  =================================================
 DRC, PDK KLayout deck       0 errors (antenna and density rules not run)
-LVS, Magic and Netgen       match, 300 extracted devices
+LVS, Magic and Netgen       match, 298 extracted devices
 LU.b and wide-metal space   every count 0 (``make rules``, project script)
 Layout fault                a dropped p-tap ring around the switch fails DRC
                             on LU.b, with LVS still matching
@@ -72,34 +73,37 @@ Layout fault                a dropped p-tap ring around the switch fails DRC
 4 Extraction
 ------------
 
-Magic extracts one device a finger: 300 devices for the core. ``make
+Magic extracts one device a finger: 298 devices for the core. ``make
 extract`` runs ``signoff extract`` on ``layout/extract.toml`` and merges the
 fingers that share model, nets, length and finger width back into one device
 each (``layout/merge_fingers.py``), which gives 41 devices with the same wiring
 capacitance. Both sign-off configurations simulate that netlist. An sfdr run
 of the whole track-and-hold at ss_cold with the merged extracted core took
 3 min 52 s of one core, against 3 min 45 s with the schematic core, on a
-loaded machine. The extracted capacitance of the nets that matter is given in
-the following table (``layout/net_caps.py``, each coupling counted on both of
-its nets, layout of commit 709c2a0).
+loaded machine (layout of commit 709c2a0, before the resize of commit
+2cf766b). The extracted capacitance of the nets that matter is given in the
+following table (``layout/net_caps.py``, each coupling counted on both of
+its nets, layout of commit c1d518e). The wiring capacitance of the whole core
+is 683 fF.
 
 =======  ========  ==================================================
 Net      Total fF  Largest parts (fF)
 =======  ========  ==================================================
-vout     116.7     d1 41.4, vin 29.2, vdd 25.9, vhold 11.8
-vhold    31.4      vss 16.1, vout 11.8, x 1.7, gate 1.6
-gate     7.2       vss 3.4, vout 2.2, vhold 1.6
-d1       171.0     vout 41.4, vin 38.6, sink tail 37.5, vss 25.9
-x        23.8      vdd 6.4, d1 4.7, vss 4.4, vout 2.8
-vbn      84.3      vss 51.5, sink tail 13.8, vcn 10.4, iref 4.7
-vcn      86.7      vss 39.3, d1 13.7, sink tail 13.5, vbn 10.4
-iref     26.4      vss 11.8, vbn 4.7, Rz 3.1, reference tail 2.5
+vout     114.7     d1 41.4, vin 29.2, vdd 25.9, vhold 10.1
+vhold    29.5      vss 16.1, vout 10.1, x 1.8, gate 1.4
+gate     6.4       vss 3.1, vout 2.0, vhold 1.4
+d1       184.3     vout 41.4, vin 38.6, sink tail 37.5, vss 36.4
+x        27.2      vdd 6.5, d1 6.4, vss 5.9, vout 2.8
+vbn      88.4      vss 54.0, sink tail 13.8, vcn 11.4, iref 5.2
+vcn      89.9      vss 39.9, d1 13.7, sink tail 13.5, vbn 11.4
+iref     26.6      vss 11.5, vbn 5.2, Rz 3.1, reference tail 2.5
 vcm      6.8       vtop 2.2, vss 2.0, vcn 1.0, replica tail 0.6
 =======  ========  ==================================================
 
-The 11.8 fF from vhold to vout comes mostly from the switch's interleaved
+The 10.1 fF from vhold to vout comes mostly from the switch's interleaved
 source and drain strips on Metal1. Vias to Metal2 are placed only on the part
-of each contact nearest its own comb, which halved it and cut vout to d1
-across M1 from 80 fF to 41 fF. The block testbenches (loop, noise, bwratio,
+of each contact nearest its own comb. On the 70 um switch of commit 709c2a0
+this took that coupling from 23 to 11.8 fF and vout to d1 across M1 from
+80 fF to 41 fF. The block testbenches (loop, noise, bwratio,
 window, iin) load their ports with these totals, because they simulate the
 schematic of one block.

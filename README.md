@@ -30,7 +30,7 @@ The bootstrap and the clock generator beside it are schematics.
 ## 1 Results
 
 The table gives the worst value of every row over its corners and seeds, from
-the CI run of `.ci/run` on a clean clone of commit 29d7d0d (2026-12-25),
+the CI run of `.ci/run` on a clean clone of commit c1d518e (2026-12-25),
 which ran `signoff run signoff/cacfol.toml` and `signoff run signoff/core.toml`.
 Whole-circuit rows (sfdr, settle, trackbw, power) simulate the extracted
 core with the bootstrap and clock generator as schematics ("extracted"
@@ -46,7 +46,7 @@ model, which is not built yet.
 | held samples reproduce the sine, every corner (function) | at least 40 dB | 62.24 dB | ss_hot | extracted | met |
 | SFDR of held samples (sfdr) | at least 60 dB | 62.78 dB | ss_hot | extracted | met |
 | SFDR of held samples, 8 seeds (sfdr_mismatch) | at least 60 dB | 63.42 dB | ss_cold, seed 8 | extracted | met |
-| SFDR of held samples at ff, 85 C, 1.08 V (sfdr_low_supply, own row) | at least 60 dB | 62.07 dB | ff_hot at 1.08 V | extracted, crossing run | met |
+| SFDR of held samples at ff, 85 C, 1.08 V (sfdr_low_supply, own row) | at least 60 dB | 62.07 dB | ff_hot at 1.08 V | extracted | met |
 | SFDR of held samples, stretch | at least 66 dB | 62.78 dB | ss_hot | extracted | missed stretch |
 | SNR, .noise and kT/C, an estimate (snr) | at least 57 dB | 58.00 dB | ff_hot | schematic | met |
 | track-mode bandwidth into the hold capacitor (track_bw) | at least 250 MHz | 457.5 MHz | ss_hot | extracted | met |
@@ -63,11 +63,11 @@ model, which is not built yet.
 | bootstrap drain-source voltage, supply ramp included (boot_vds, own row) | at most 1.5 V | 1.460 V | ff_cold | extracted | met |
 | bootstrap gate-source or gate-drain voltage (boot_vgs, own row) | at most 1.65 V | 1.461 V | ff_cold | extracted | met |
 | static HD2 of the buffer over +-0.1 V (buffer_static_hd2, own row) | at most -70 dBc | -62.45 dBc | ff_hot | schematic | missed, in `signoff/pending` |
-| the same at ff, 85 C, 1.08 V (buffer_static_hd2_low_supply, own row) | at most -70 dBc | -56.89 dBc | ff_hot at 1.08 V | schematic, crossing run | missed, in `signoff/pending` |
+| the same at ff, 85 C, 1.08 V (buffer_static_hd2_low_supply, own row) | at most -70 dBc | -56.89 dBc | ff_hot at 1.08 V | schematic | missed, in `signoff/pending` |
 | model SFDR against transistor SFDR (model_sfdr) | at most 3 dB | none | | | not built, in `signoff/pending` |
 
-The two rows at ff_hot and 1.08 V were added after that CI run, from the
-crossing runs (`make crossings` on the same commit). The drawn core is clean
+The two rows at ff_hot and 1.08 V keep a crossing case of `make crossings`.
+The drawn core is clean
 in the PDK's DRC deck, matches its schematic in LVS, and is 151.0 by 144.8 um
 (21,865 um2 from signoff). The project's LU.b and wide-metal spacing counts
 are zero (`make rules`); signoff cannot measure them as rows, which stand in
@@ -79,7 +79,7 @@ because the model, its row and the open rows above stand in
 
 ![Drawn core](doc/layout_core.png)
 
-The drawn core, from `make layout-plot` (layout of commit 2cf766b).
+The drawn core, from `make layout-plot` (layout of commit c1d518e).
 
 ![Spectrum of held samples at tt](doc/spectrum_tt.png)
 
@@ -132,10 +132,9 @@ counts, then `signoff run` on every configuration in `signoff/`):
     make test
 
 `.ci/run` installs what the tests use and runs `make test`. On a clean clone
-of commit 29d7d0d with an empty HOME it took 17 min 47 s on 8 cores and
-107 CPU-minutes (user 106.1 plus sys 1.1 of `time`), against a budget of
-200 CPU-minutes, because a later machine may have only 2 cores. The two rows
-added after it run one more sfdr transient, about 4 CPU-minutes.
+of commit c1d518e with an empty HOME it took 16 min 47 s on 8 cores and
+107.6 CPU-minutes (user 106.4 plus sys 1.1 of `time`), against a budget of
+200 CPU-minutes, because a later machine may have only 2 cores.
 
 Other targets are given in the following table.
 
