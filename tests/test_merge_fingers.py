@@ -70,10 +70,8 @@ def run_caps(*arguments):
                           capture_output=True, text=True, timeout=60)
 
 
-def test_net_caps_sum_both_ends(tmp_path):
-    netlist = tmp_path / "caps.spice"
-    netlist.write_text("X0 a g b vss sg13_lv_nmos w=1u l=1u\nC0 a vss 1.5f\nC1 a b 2e-15\nC2 b vss 0.25f\n")
-    process = run_caps(netlist, "b", "a")
+def test_net_caps_sum_both_ends():
+    process = run_caps(CASES / "net_caps.spice", "b", "a")
     assert process.returncode == 0, process.stderr
     assert "b_ff = 2.25" in process.stdout
     assert "a_ff = 3.50" in process.stdout
@@ -85,9 +83,7 @@ def test_net_caps_unknown_net_fails():
     assert "nowhere" in process.stderr
 
 
-def test_net_caps_garbled_value_fails(tmp_path):
-    netlist = tmp_path / "caps.spice"
-    netlist.write_text("C0 a vss 1.5q\n")
-    process = run_caps(netlist, "a")
+def test_net_caps_garbled_value_fails():
+    process = run_caps(CASES / "net_caps_garbled.spice", "a")
     assert process.returncode != 0
     assert "1.5q" in process.stderr

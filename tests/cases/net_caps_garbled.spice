@@ -1,0 +1,1 @@
+C0 a vss 1.5q
