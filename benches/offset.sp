@@ -17,7 +17,9 @@ cacfol offset bench
 bsrc   src  0    v = v(lvl)
 .include $ROOT/benches/drive.inc
 
-.save v(vdd) v(xdut.xcore.xbias.vtop)
+* the core is simulated from its extraction, which names the replica's node
+* xbias_vtop
+.save v(vdd) v(xdut.xcore.xbias_vtop)
 
 * ----------------------------------------------------------------------------
 * Run
@@ -35,7 +37,7 @@ meas tran track_start when v(xdut.phi_t)=$half rise=last
 let sample_time = track_start - 0.5n
 set sample_time = "$&sample_time"
 meas tran held find v(vhold) at=$sample_time
-meas tran replica find v(xdut.xcore.xbias.vtop) at=$sample_time
+meas tran replica find v(xdut.xcore.xbias_vtop) at=$sample_time
 let offset_mv = 1e3 * (held - replica)
 echo "offset_mv = $&offset_mv"
 .endc
