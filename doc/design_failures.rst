@@ -348,3 +348,17 @@ its fix. All runs were schematic simulations in ngspice.
    of the noise1 plot are correct, so the noise testbench writes them to
    noise.raw and measure.noise integrates them by contributor. The groups add
    up to the .noise total within 0.03 %.
+
+3.9 Bench wire loads written as plain elements
+   The extracted loads first went into the block testbenches as ``cw_vout
+   vout vss cparasitic c=...``, and every block testbench stopped with
+   ngspice's "unknown parameter (cparasitic)", because the PDK's cparasitic
+   is a subcircuit. The instances now start with x. A single loop, noise,
+   bwratio and window run at one corner each found it before CI.
+
+3.10 Replica node probed by its schematic path
+   With the core simulated from its extraction, the offset testbench stopped
+   with "no such vector as v(xdut.xcore.xbias.vtop)", because the extracted
+   netlist is flat and names that node xbias_vtop. The testbench now probes
+   v(xdut.xcore.xbias_vtop); at tt it gives -24.2 mV between the held value
+   and the replica's prediction (extracted core, one run, not a row).
