@@ -1,0 +1,64 @@
+cacfol model transfer bench
+* ----------------------------------------------------------------------------
+* model_transfer.sp    held samples of a sweep, three tones and steps
+* ----------------------------------------------------------------------------
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/cells/cacfol.spice
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+
+.param ramp       = 50n
+.param hold_at    = 1.0u
+.param clock_stop = 1
+.param fin        = 36.875e6
+.param span       = 0.12
+.param tone       = 0.02
+.param level      = 0.08
+.param step       = 0.02
+
+* segment starts
+.param sweep_at   = 1.04u
+.param sweep_time = 0.4u
+.param tone_at    = 1.84u
+.param tone_time  = 0.44u
+.param steps_at   = 3.16u
+
+bsrc   src  0    v = v(lvl) + v(sweep) + v(tonelevel) + v(steps) + v(toneon) * {tone} * sin(2 * pi * {fin} * time)
+.include $ROOT/benches/drive.inc
+
+* slow triangle over the swing, up then down, so that the delay of the held
+* samples shifts the two halves of the fit equally and opposite
+vsweep sweep 0 pwl(0 0 {hold_at} 0 {sweep_at} {-span}
++                  {sweep_at+sweep_time} {span} {sweep_at+2*sweep_time} {-span}
++                  {tone_at+1n} 0)
+
+* three levels of the small tone, each held for 40 ns of settling and 32 samples
+vtlevel tonelevel 0 pwl(0 0 {tone_at} 0 {tone_at+1n} {-level}
++                  {tone_at+tone_time} {-level} {tone_at+tone_time+1n} 0
++                  {tone_at+2*tone_time} 0 {tone_at+2*tone_time+1n} {level}
++                  {tone_at+3*tone_time} {level} {tone_at+3*tone_time+1n} 0)
+vtoneon toneon 0 pwl(0 0 {tone_at} 0 {tone_at+1n} 1 {steps_at} 1 {steps_at+1n} 0)
+
+* two small steps, each landing 3.25 ns into a hold phase, for the settling
+* time constant
+vsteps steps 0 pwl(0 0 {steps_at+49.5n} 0 {steps_at+49.6n} {step}
++                  {steps_at+99.5n} {step} {steps_at+99.6n} 0)
+
+.save v(src) v(lvl)
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+.control
+tran 10p 3.32u 0 10p
+source $ROOT/benches/guard.ngs
+let input = v(src) - v(lvl)
+wrdata model_held.dat v(vhold) v(xdut.phi_t)
+wrdata model_input.dat input v(xdut.phi_t)
+.endc
+.end
