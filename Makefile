@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 SIMDIR    = build/signoff/cacfol.sim
 
-.PHONY: test pytest signoff pending sfdr window layout extract rules layout-plot crossings crossing-runs clean
+.PHONY: test pytest signoff pending sfdr model-spectrum window layout extract rules layout-plot crossings crossing-runs clean
 
 # ----------------------------------------------------------------------------
 # CI
@@ -37,6 +37,14 @@ sfdr:
 	SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(SIMDIR).sfdr/spec/sfdr/$(CORNER)/run.sp | head -1) \
 	  $(PYTHON) -m measure.sfdr --samples 128 --cycles 59 --amplitude 0.1 \
 	  --plot doc/spectrum_$(CORNER).png $(SIMDIR).sfdr/spec/sfdr/$(CORNER)/sfdr.dat
+
+# model fitted at one corner, with its long-record spectrum
+MODELDIR = build/model/$(CORNER)
+
+model-spectrum:
+	signoff sim signoff/cacfol.toml model --corner $(CORNER) --samples 0 --out $(MODELDIR)
+	$(PYTHON) -m model.predict --plot doc/model_spectrum_$(CORNER).png \
+	  $(MODELDIR)/spec/model/$(CORNER)/model.json
 
 # buffer headroom window at the two extremes
 window:

@@ -362,3 +362,24 @@ its fix. All runs were schematic simulations in ngspice.
    netlist is flat and names that node xbias_vtop. The testbench now probes
    v(xdut.xcore.xbias_vtop); at tt it gives -24.2 mV between the held value
    and the replica's prediction (extracted core, one run, not a row).
+
+4 Model
+-------
+
+4.1 Tone window ending in a level step
+   The first model bench read each tone level's samples up to the moment the
+   level changed. The last sample's hold phase then held the 80 mV level
+   step, which reached vhold through the open switch (about 0.3 mV) and
+   pulled the phase fit at the 0 and +80 mV levels by up to 3 ps. The model
+   then predicted 74.5 dB of SFDR at ff_hot against 68.9 dB from the
+   transistors, 5.6 dB apart (one signoff sim run of the model bench at each
+   corner). Each window now ends 10 ns before its level changes, and the
+   same waveforms refitted give errors of 0.2 to 2.1 dB over the five
+   corners.
+
+4.2 Static error applied to the undelayed input
+   The first equation added P(x(tn)) to Av x(tn - tau). The fit of a
+   synthetic record made with the same equation then missed d1 by 5 %,
+   because P's linear share at a tone level has no delay while Av's has.
+   In the circuit the static error acts on the delayed signal, so P now takes
+   the same late input as the gain.

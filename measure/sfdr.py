@@ -59,7 +59,7 @@ def spectrum_figures(held, cycles, amplitude):
     }
 
 
-def plot_spectrum(path, held, amplitude, sample_rate, cycles):
+def plot_spectrum(path, held, amplitude, sample_rate, cycles, title=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -75,7 +75,7 @@ def plot_spectrum(path, held, amplitude, sample_rate, cycles):
     axes.set_xlim(0, frequency[-1])
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("level (dBFS)")
-    axes.set_title(f"held samples, {held.size} points")
+    axes.set_title(title or f"held samples, {held.size} points")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)

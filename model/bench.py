@@ -25,8 +25,8 @@ BENCHES = ROOT / "benches"
 
 # stimulus of benches/model_transfer.sp
 FREQUENCY = 36.875e6
-SWEEP     = (1.04e-6, 1.84e-6)
-TONES     = [(1.84e-6 + 0.44e-6 * number + 40e-9, 1.84e-6 + 0.44e-6 * (number + 1))
+SWEEP     = (1.065e-6, 1.84e-6)
+TONES     = [(1.84e-6 + 0.44e-6 * number + 40e-9, 1.84e-6 + 0.44e-6 * (number + 1) - 10e-9)
              for number in range(3)]
 STEPS     = (3.2095e-6, 3.2595e-6)
 STEP_SIZE = 0.02

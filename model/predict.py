@@ -63,7 +63,8 @@ def main(arguments):
         results = figures(parameters, options.seed)
         if options.plot:
             held = record(parameters, generator=np.random.default_rng(options.seed), **LONG)
-            plot_spectrum(options.plot, held, AMPLITUDE, RATE, LONG["cycles"])
+            plot_spectrum(options.plot, held, AMPLITUDE, RATE, LONG["cycles"],
+                          f"model, {LONG['samples']} held samples with noise")
         for key, value in results.items():
             if not math.isfinite(value):
                 raise ModelError(f"{key} is not finite")

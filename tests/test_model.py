@@ -174,10 +174,10 @@ def deck_parameters():
 def test_bench_windows_follow_the_deck():
     deck = deck_parameters()
     assert bench.FREQUENCY == deck["fin"]
-    assert bench.SWEEP == pytest.approx((deck["sweep_at"], deck["sweep_at"] + 2 * deck["sweep_time"]))
+    assert bench.SWEEP == pytest.approx((deck["sweep_at"] + 25e-9, deck["sweep_at"] + 2 * deck["sweep_time"]))
     for number, (start, stop) in enumerate(bench.TONES):
         assert start == pytest.approx(deck["tone_at"] + number * deck["tone_time"] + 40e-9)
-        assert stop == pytest.approx(deck["tone_at"] + (number + 1) * deck["tone_time"])
+        assert stop == pytest.approx(deck["tone_at"] + (number + 1) * deck["tone_time"] - 10e-9)
     assert bench.STEPS == pytest.approx((deck["steps_at"] + 49.5e-9, deck["steps_at"] + 99.5e-9))
     assert bench.STEP_SIZE == deck["step"]
 

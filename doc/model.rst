@@ -1,0 +1,108 @@
+Cacfol model of errors and noise
+================================
+
+1 Equation
+----------
+
+The package ``model`` predicts held samples of the track-and-hold from a few
+parameters fitted to the transistors at one corner. A held sample is
+
+    y[n] = Av x + P(x) + e[n],   with x = x(tn - tau(x(tn)))
+
+where x(t) is the input about the held input level, tn is the falling edge
+of phi_t, Av is the gain, P(x) is the static error (offset and pedestal in
+its constant term, bending in its terms of order 2 to 4), tau(x) is the
+signal-dependent delay of the held sample and e[n] is Gaussian noise. The
+static error acts on the same late input as the gain, as it does in the
+circuit. Each term is one function in ``model/equation.py``.
+
+The parameters are listed in the following table.
+
+=============  ================================================  ==========================================
+Parameter      Meaning                                           Source
+=============  ================================================  ==========================================
+polynomial     c0 to c4 of held value against x, c1 is Av        held samples of a slow sweep
+delay_s        d0, d1, d2 of tau(x) = d0 + d1 x + d2 x^2         phase of a 20 mV tone at three levels
+noise_v        sigma of e[n], an estimate                        .noise integral of the core in track
+=============  ================================================  ==========================================
+
+The settling time constant, the pedestal, the sampled capacitance and its
+kT/C are fitted as well and reported apart. The equation does not use them.
+
+2 Fit
+-----
+
+The bench ``model`` of ``signoff/cacfol.toml`` runs ``python3 -m
+model.bench`` once for each corner. It writes its decks from
+``benches/model_transfer.sp``, ``benches/model_noise.sp`` and
+``benches/sfdr.sp`` with the run's header and netlist, so the core is the
+extracted one, runs them one after another in the run folder, fits the
+parameters, writes them to ``model.json`` and reads that file back for the
+prediction. Nothing is shared with the other benches.
+
+The transfer deck drives the whole track-and-hold from a 50 ohm source, as
+the sfdr bench does, with the input level held from 1 us on. Its stimulus has
+three parts, all sampled at 80 MS/s.
+
+===============  ============  ===========================================================
+Part             Time (us)     Stimulus
+===============  ============  ===========================================================
+sweep            1.04 to 1.84  triangle from -0.12 V to +0.12 V and back, 32 samples each
+tones            1.84 to 3.16  20 mV at 36.875 MHz on levels of -80, 0 and +80 mV,
+                               32 samples each after 40 ns of settling
+steps            3.16 to 3.32  +20 mV and back, each 3.25 ns into a hold phase
+===============  ============  ===========================================================
+
+The polynomial is fitted by least squares to the held samples of both halves
+of the sweep, each set against the input at tn - tau(x). Without that
+correction the sweep's slope of 0.6 V/us times a delay of about 0.2 ns moves
+every sample by 0.1 mV, up on one half and down on the other. With it the
+fit leaves about 5 uV rms (tt). Orders above 4 only follow that residue.
+
+The delay at each level is the phase of the held samples' fundamental behind
+that of the input samples, both fitted at the known frequency, divided by
+2 pi f. The parabola through the three delays is tau(x). A small tone is used
+because tau must be the delay of a level, not the settling time constant. A
+step's decay constant taken as a delay would add a harmonic that the circuit
+does not make (design review, case 12).
+
+The settling time constant is taken from the envelope of the error in the
+first track phase after each small step, the error being the difference from
+the same clock phase three periods later. The envelope's fall from 10 % to
+0.3 % of the step, divided by ln(33), is the constant, and the slower of the
+two steps is reported. The pedestal is the mean over the sweep of the held
+value minus the tracked value 0.5 ns before phi_t falls.
+
+The noise deck runs .noise on the core in track, with its gate held at
+0.93 (vdd + vout) as in the noise bench, from 1 kHz to 20 GHz. The integral at
+vhold already holds the switch's kT/C. A second core in hold gives the sampled
+capacitance at 36.875 MHz, and kT/C is reported from it. The noise of a clocked
+circuit is only estimated this way, because ngspice has no periodic noise
+analysis.
+
+3 Prediction
+------------
+
+``model/predict.py`` computes two records from the parameters:
+
+* 128 samples of a 0.1 V sine in bin 59 (36.875 MHz), with no e[n], which is
+  the transistor sfdr bench's record. Its transistor transient has no noise
+  sources, so e[n] is left out of this comparison.
+* 4096 samples in bin 1889 (36.8945 MHz, the odd bin nearest the same
+  frequency), with e[n] from a generator seeded by the run's seed (1 when
+  unset), for sndr_long_db and sfdr_long_db.
+
+The bench prints model_sfdr_db, transistor_sfdr_db from its own run of the
+sfdr deck, and sfdr_error_db = abs(model_sfdr_db - transistor_sfdr_db), which
+the row model_sfdr holds at 3 dB at every corner. ``python3 -m model.predict
+[--plot PNG] model.json`` prints the model figures of a saved parameter file.
+
+4 Results
+---------
+
+RESULTS
+
+5 Limits
+--------
+
+LIMITS
