@@ -128,11 +128,12 @@ outcome.
        adds about -55 dBc of HD2 that the transistors do not have, and a
        signed sfdr_error_db lets an 8 dB error pass a maximum of 3.
      - serious
-     - Not built yet. The model must take tau(x) from the phase delay of held
-       samples of a small 36.875 MHz tone at three input levels, report the
-       settling constant apart, and print sfdr_error_db as an absolute value.
-     - model bench and model_sfdr row, listed as not built in the pending
-       list
+     - The model takes tau(x) from the phase of held samples of a 20 mV,
+       36.875 MHz tone at -80, 0 and +80 mV, reports the settling constant
+       apart (0.70 ns at tt, not used as a delay) and prints sfdr_error_db
+       as an absolute value. It was 0.79 dB at tt and 0.16 dB at ss_hot
+       (signoff sim of the model bench on commit 9b96a9a).
+     - model bench and model_sfdr row at every corner
 
 3 Review of the first circuit
 -----------------------------
@@ -238,9 +239,12 @@ corners. The findings and their outcome are given in the following table.
      - A hold-capacitor fault in the schematic alone would move no model
        figure once the core is drawn.
      - serious
-     - Not built yet. The fault comes with the model and must patch the
-       schematic and the layout script alike.
-     - listed in the pending list
+     - The fault hold_cap_quarter patches the schematic and the layout
+       script alike and rebuilds the extraction. At tt it moves the model's
+       sampled capacitance from 2.16 to 0.65 pF, its kT/C from 43.8 to
+       80.0 uV and its settling constant from 0.70 to 0.46 ns (signoff sim
+       of the model bench on commit 9b96a9a, with and without the patch).
+     - the hold_cap_quarter fault, caught by snr
    * - R12
      - A well port in the core would hide the first fault.
      - serious

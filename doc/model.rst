@@ -102,7 +102,53 @@ the row model_sfdr holds at 3 dB at every corner. ``python3 -m model.predict
 
 RESULTS
 
+The planted fault hold_cap_quarter builds the hold capacitor from one of its
+four units, in the schematic and the layout alike. The following table gives
+the model's figures at tt with and without it, each from one run of
+``signoff sim signoff/cacfol.toml model --corner tt --samples 0`` on commit
+9b96a9a (extracted core), the faulted one in a copy with the patch applied and
+``make extract`` run.
+
+=======================  ==========  ==========  ========
+Figure                   Clean       Fault       Unit
+=======================  ==========  ==========  ========
+chold_pf                 2.159       0.648       pF
+ktc_uv                   43.8        80.0        uV
+noise_est_uv             77.1        109.8       uV
+settling_tau_ps          702         457         ps
+pedestal_mv              -21.4       -65.3       mV
+gain                     0.9816      0.9621
+delay_mid_ps             -163.8      -262.2      ps
+model_sfdr_db            64.40       64.47       dB
+transistor_sfdr_db       65.20       64.27       dB
+sfdr_error_db            0.79        0.20        dB
+sndr_long_db             57.85       55.22       dB
+=======================  ==========  ==========  ========
+
+The quarter capacitor triples the pedestal and nearly doubles kT/C, which
+takes 2.6 dB from the long-record SNDR. The snr row fails under it at four
+of the five corners, which is how CI catches it.
+
 5 Limits
 --------
 
-LIMITS
+The model holds a level-dependent delay but no slope-dependent one. Split
+into the part in phase with a static bend and the part in quadrature, the
+transistors' HD2 and the model's agree in quadrature within 6 % at tt,
+ss_hot, ff_cold and ff_hot, and the model's in-phase part is the larger at
+every corner but ss_hot (the runs above, and one signoff sim run at each
+other corner on commit 8680ac9, whose decks are those of 9b96a9a, refitted
+with the fit of 9b96a9a). A term in the square of the input's slope, such as
+a switch that opens earlier on a falling input, would cancel part of the
+static bend in the circuit. No such term was fitted, so this cause is not
+shown. The model tends to predict less SFDR than the transistors give. At ss_cold it also predicts
+more quadrature HD2 than the transistors make.
+
+A one-off run of the transfer deck at tt with a 10 mV tone at -90, 0 and
++90 mV (outside CI) gave delays within 0.4 ps of the 20 mV tone's and a model
+SFDR of 64.95 dB, so the choice of tone is not critical.
+
+The noise term is the .noise integral of the core in track up to 20 GHz,
+which is the variance that the switch samples, kT/C included. It is an
+estimate, because ngspice has no periodic noise analysis. The model has no
+jitter term, because the bench clock has none.
