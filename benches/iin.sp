@@ -56,16 +56,26 @@ iemit  vss  emitter dc 1n
 * ----------------------------------------------------------------------------
 
 .control
+* A failed operating point must stop the run. ngspice would otherwise fall
+* back to a transient one, or keep the last point's values in its variables.
+optran 1 1 1 0 10u 0
+set strict_errorhandling
+
 * each op opens a new plot, so values that cross plots are kept as variables
 op
 set level = "$&v(vcm)"
 set area = "$&@n.xfvf.xm1.nsg13_lv_pmos[as]"
 set worst_in = 0
 set worst_sub = 0
+set found = 0
 
 * bottom, middle and top of the input swing
-foreach offset -0.1 0 0.1
-  let vin_dc = $level + $offset
+set points  = ( bottom middle top )
+set offsets = ( -0.1 0 0.1 )
+foreach index 1 2 3
+  set point = $points[$index]
+  unset junction into_pin emitter
+  let vin_dc = $level + $offsets[$index]
   alter vsrc dc = $&vin_dc
   op
   let junction = abs(@n.xfvf.xm1.nsg13_lv_pmos[ijsbot] + @n.xfvf.xm1.nsg13_lv_pmos[ijssti] + @n.xfvf.xm1.nsg13_lv_pmos[ijsgat])
@@ -79,17 +89,43 @@ foreach offset -0.1 0 0.1
   op
   let collector = $junction * (1 - abs(i(vbase)) / $emitter)
   let corrected = $into_pin + collector
-  if abs(corrected) > abs($worst_in)
-    set worst_in = "$&corrected"
-  end
-  if collector > $worst_sub
-    set worst_sub = "$&collector"
+
+  * A point counts only when both of its currents exist in its own plot. The
+  * test is quoted, because ngspice splits an unquoted & into its own word.
+  set have_in = "$?&corrected"
+  set have_sub = "$?&collector"
+  if $have_in
+    if $have_sub
+      let iin_point = 1e9 * corrected
+      let isub_point = 1e9 * collector
+      set iin_{$point} = "$&iin_point"
+      set isub_{$point} = "$&isub_point"
+      if abs(corrected) > abs($worst_in)
+        set worst_in = "$&corrected"
+      end
+      if collector > $worst_sub
+        set worst_sub = "$&collector"
+      end
+      let next = $found + 1
+      set found = "$&next"
+    end
   end
 end
 
-let iin_na = 1e9 * $worst_in
-let isub_na = 1e9 * $worst_sub
-echo "iin_na = $&iin_na"
-echo "isub_na = $&isub_na"
+* figures
+if $found = 3
+  let iin_na = 1e9 * $worst_in
+  let isub_na = 1e9 * $worst_sub
+  echo "iin_na = $&iin_na"
+  echo "isub_na = $&isub_na"
+  echo "iin_bottom_na = $iin_bottom"
+  echo "iin_middle_na = $iin_middle"
+  echo "iin_top_na = $iin_top"
+  echo "isub_bottom_na = $isub_bottom"
+  echo "isub_middle_na = $isub_middle"
+  echo "isub_top_na = $isub_top"
+else
+  echo "error: only $found of 3 swing points gave both currents"
+end
 .endc
 .end
