@@ -23,8 +23,8 @@ Entry point   File columns        Arguments (defaults)                          
 sfdr          time vhold time     ``--samples 128 --cycles 59 --amplitude 0.1``   sfdr_db, sndr_db, hd2_dbc,
               phi_t               ``--before 0.5e-9 [--threshold V]``             hd3_dbc, gain
                                   ``[--plot PNG] FILE``
-trackbw       time vsrc time      ``--tones F1,F2,... --window T FILE``           bw_mhz
-              vhold
+trackbw       time vsrc time      ``--tones F1,F2,... --window T``                bw_mhz
+              vhold               ``[--plot PNG] FILE``
 settle        time vhold time     ``--steps T1,T2,... --before 0.5e-9``           error_pct
               phi_t               ``[--threshold V] FILE``
 noise         ngspice ASCII raw   ``--group NAME=PREFIX[,PREFIX] ...``            vn_NAME_uv, vn_other_uv,
@@ -67,7 +67,10 @@ Settle requires at least three track phases after each step, a measured step
 of at least 20 mV and steps that alternate in sign. Trackbw fails when the gain
 does not fall by 3 dB within the tones. The ``--plot`` option of sfdr writes a
 600 by 400 pixel spectrum in dBFS, where full scale is a sine of amplitude
-``--amplitude``. A relative plot name is placed in the run folder as well.
+``--amplitude``. The ``--plot`` option of trackbw writes the gain of every
+tone relative to the lowest one, in dB against log frequency, with the -3 dB
+level and the interpolated crossing marked. A relative plot name is placed in
+the run folder as well.
 
 2 Testbench drive
 -----------------
