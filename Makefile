@@ -7,7 +7,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 SIMDIR    = build/signoff/cacfol.sim
 
-.PHONY: test pytest signoff pending sfdr window layout extract rules layout-plot crossings crossing-runs clean
+.PHONY: test pytest signoff pending sfdr window layout extract rules layout-plot crossings crossing-runs \
+        datasheet-data iin-corners offset-seeds sfdr-frequency trackbw-plot spectrum-worst clean
 
 # ----------------------------------------------------------------------------
 # CI
@@ -106,6 +107,88 @@ $(CROSSDIR)/sfdr.%_amp.txt: $(CROSSINGS)
 
 $(CROSSDIR)/%.txt: $(CROSSINGS)
 	$(call cross_run,$(word 1,$(subst ., ,$*)),$(word 2,$(subst ., ,$*)))
+
+# ----------------------------------------------------------------------------
+# Datasheet runs
+# ----------------------------------------------------------------------------
+
+DATASHEET      = datasheet/datasheet.toml
+DATADIR        = build/datasheet
+DATA_CORNERS   = tt ss_hot ss_cold ff_cold ff_hot
+OFFSET_SAMPLES = 30
+SFDR_BINS      = 5 15 29 45 59
+TRACK_TONES    = 10e6,50e6,100e6,200e6,300e6,400e6,500e6,600e6,800e6,1000e6,1300e6,1600e6
+
+IIN_RUNS       = $(foreach corner,$(DATA_CORNERS),$(DATADIR)/iin/$(corner).log)
+LEVEL_RUNS     = $(foreach corner,$(DATA_CORNERS),$(DATADIR)/level/$(corner).log)
+SFDR_RUNS      = $(foreach bin,$(SFDR_BINS),$(DATADIR)/sfdr/bin$(bin).log)
+EXTRACTED      = build/layout/cacfol_core.merged.spice
+WHOLE          = benches/drive.inc benches/guard.ngs
+
+# Each run keeps its command, output and exit status in NAME.log beside its
+# output folder NAME. A failed run is kept and does not stop make, and the
+# script that collects it reports it as failed.
+define data_run
+	@mkdir -p $(dir $@)
+	@command="$(strip $(1) --out $(basename $@))"; \
+	  echo "$$ $$command" > $@.part; echo "$$ $$command"; \
+	  $$command >> $@.part 2>&1; echo "exit = $$?" >> $@.part
+	@mv $@.part $@
+endef
+
+# Not run by CI. Each target keeps to at most three simulations at once, so
+# run this one without -j.
+datasheet-data: iin-corners offset-seeds sfdr-frequency trackbw-plot spectrum-worst
+
+# input and substrate current at each corner, with the input level from the
+# offset bench
+iin-corners: $(EXTRACTED)
+	$(MAKE) -j3 $(IIN_RUNS) $(LEVEL_RUNS)
+	$(PYTHON) datasheet/iin_table.py --output $(DATADIR)/iin.txt \
+	  $(foreach corner,$(DATA_CORNERS),$(DATADIR)/iin/$(corner).log $(DATADIR)/level/$(corner).log)
+	cat $(DATADIR)/iin.txt
+
+# held offset over fixed mismatch seeds at tt
+offset-seeds: $(EXTRACTED) $(DATADIR)/offset.log
+	$(PYTHON) datasheet/offset_seeds.py --samples $(OFFSET_SAMPLES) --output $(DATADIR)/offset.txt $(DATADIR)/offset.log
+	cat $(DATADIR)/offset.txt
+
+# held SFDR against input frequency at tt, on coherent bins of 128 samples
+sfdr-frequency: $(EXTRACTED)
+	$(MAKE) -j3 $(SFDR_RUNS)
+	$(PYTHON) datasheet/sfdr_frequency.py --output $(DATADIR)/sfdr_frequency.txt \
+	  --plot doc/sfdr_frequency.png $(SFDR_RUNS)
+	cat $(DATADIR)/sfdr_frequency.txt
+
+# track-mode response at tt, with its -3 dB frequency
+trackbw-plot: $(EXTRACTED)
+	signoff sim signoff/cacfol.toml trackbw --corner tt --samples 0 -j 1 --out $(DATADIR)/trackbw
+	$(PYTHON) -m measure.trackbw --tones $(TRACK_TONES) --window 100e-9 --plot doc/trackbw.png \
+	  $(DATADIR)/trackbw/spec/trackbw/tt/trackbw.dat
+
+# held spectrum at the corner with the lowest SFDR
+spectrum-worst: $(EXTRACTED)
+	signoff sim $(DATASHEET) sfdr --corner ss_hot --samples 0 -j 1 --out $(DATADIR)/spectrum_ss_hot
+	SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(DATADIR)/spectrum_ss_hot/spec/sfdr/ss_hot/run.sp | head -1) \
+	  $(PYTHON) -m measure.sfdr --samples 128 --cycles 59 --amplitude 0.1 \
+	  --plot doc/spectrum_ss_hot.png $(DATADIR)/spectrum_ss_hot/spec/sfdr/ss_hot/sfdr.dat
+
+# the core is drawn and extracted only when its netlist is missing
+$(EXTRACTED):
+	$(MAKE) extract
+
+$(DATADIR)/iin/%.log: benches/iin.sp
+	$(call data_run,signoff sim signoff/cacfol.toml iin --corner $* --samples 0 -j 1)
+
+$(DATADIR)/level/%.log: benches/offset.sp $(WHOLE)
+	$(call data_run,signoff sim signoff/cacfol.toml offset --corner $* --samples 0 -j 1)
+
+$(DATADIR)/offset.log: benches/offset.sp $(WHOLE)
+	$(call data_run,signoff sim signoff/cacfol.toml offset --corner tt --samples $(OFFSET_SAMPLES) -j 3)
+
+# the bench takes the tone's frequency and the post its bin, k * 80 MHz / 128
+$(DATADIR)/sfdr/bin%.log: benches/sfdr.sp $(WHOLE) $(DATASHEET)
+	$(call data_run,signoff sim $(DATASHEET) sfdr --corner tt --samples 0 -j 1 -D cycles=$* --at fin=$(shell expr $* \* 625000))
 
 clean:
 	rm -rf build

@@ -146,10 +146,24 @@ Other targets are given in the following table.
 | `make layout-plot` | writes `doc/layout_core.png` |
 | `make crossings` | runs the crossing cases outside CI (about 32 CPU-minutes) |
 | `make window` | the buffer's headroom window at ff_hot and ss_cold |
+| `make iin-corners` | input and substrate current at three swing points, with vcm and offset, at the five corners (`build/datasheet/iin.txt`) |
+| `make offset-seeds` | held offset over 30 fixed mismatch seeds at tt, with mean and sigma (`build/datasheet/offset.txt`, about 60 CPU-minutes) |
+| `make sfdr-frequency` | held SFDR at tt for tones in bins 5, 15, 29, 45 and 59 of 128 (`build/datasheet/sfdr_frequency.txt`, `doc/sfdr_frequency.png`) |
+| `make trackbw-plot` | track-mode response at tt (`doc/trackbw.png`) |
+| `make spectrum-worst` | held spectrum at ss_hot (`doc/spectrum_ss_hot.png`) |
+| `make datasheet-data` | the five datasheet targets above, one after another |
 | `make clean` | removes `build/` |
 
 One bench at one corner is run with
 `signoff sim signoff/cacfol.toml BENCH --corner tt --samples 0`.
+
+The datasheet targets are not run by CI, and none runs more than three
+simulations at once. Their scripts are in `datasheet/`. Each run keeps its
+command, output and exit status in a record `NAME.log` beside its output
+folder, and a run that failed is listed as failed in its table. The spectra
+use `datasheet/datasheet.toml`, which has no rows, so that one run is one
+simulation. SFDR against corner is plotted from the `spec/values.csv` of a
+signoff run with `python3 datasheet/sfdr_corner.py VALUES PNG`.
 
 ## 5 Documents
 
