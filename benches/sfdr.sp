@@ -17,6 +17,9 @@ cacfol sfdr bench
 .param fin        = 36.875e6
 .param amp        = 0.1
 
+* guard.ngs fits its windows to whole periods of the tone
+.csparam tone     = {fin}
+
 bsrc   src  0    v = v(lvl) + {amp} * sin(2 * pi * {fin} * time)
 .include $ROOT/benches/drive.inc
 

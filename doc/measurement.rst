@@ -87,7 +87,11 @@ transient, every whole-circuit testbench runs ``benches/guard.ngs``, which
 compares the mean of vcm over two windows of 6 sine periods (13 clock periods)
 before the hold and stops without a figure when they differ by more than
 0.1 mV. The windows span whole sine periods because vcm carries the signal
-from the sink gates. The times are listed in the following table.
+from the sink gates. The sfdr testbench names its tone with ``.csparam tone``.
+For a tone other than 36.875 MHz each window holds the whole number of its
+periods nearest to 6 periods of 36.875 MHz (one period of 3.125 MHz, two of
+9.375 MHz), and the windows still end 6 periods of 36.875 MHz apart, so they
+overlap where a window is longer. The times are listed in the following table.
 
 =========  ==========  =============  ===============  ==============================================
 Testbench  Ramp        Level held at  Guard windows    Record
