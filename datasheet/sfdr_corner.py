@@ -4,45 +4,9 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import csv
-import math
 import sys
 
-HEADER = ["row", "where", "value", "unit", "netlist"]
-
-
-class ValuesError(Exception):
-    pass
-
-
-def read_values(path, row):
-    try:
-        with open(path, newline="") as handle:
-            lines = list(csv.reader(handle))
-    except OSError as error:
-        raise ValuesError(f"cannot read {path}: {error.strerror}")
-
-    if not lines or lines[0] != HEADER:
-        raise ValuesError(f"{path}: header is not {','.join(HEADER)}")
-    points = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if not fields:
-            continue
-        if len(fields) != len(HEADER):
-            raise ValuesError(f"{path} line {number}: {len(fields)} fields, {len(HEADER)} expected")
-        name, where, value, unit, netlist = fields
-        if name != row:
-            continue
-        try:
-            reading = float(value)
-        except ValueError:
-            reading = math.nan
-        if not math.isfinite(reading) or not where:
-            raise ValuesError(f"{path} line {number}: unreadable value {value!r} at {where!r}")
-        points.append((where, reading, unit, netlist))
-    if not points:
-        raise ValuesError(f"{path}: no {row} row")
-    return points
+from values import ValuesError, read_values
 
 
 def plot(path, points, row, limit):
@@ -53,7 +17,6 @@ def plot(path, points, row, limit):
     places = [point[0] for point in points]
     values = [point[1] for point in points]
     units = sorted({point[2] for point in points})
-    netlists = sorted({point[3] for point in points})
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     axes.plot(range(len(points)), values, "o", markersize=7)
@@ -68,7 +31,7 @@ def plot(path, points, row, limit):
     axes.set_ylim(low - 3, max(values) + 3)
     axes.set_xlabel("corner")
     axes.set_ylabel(f"{row} ({', '.join(units)})")
-    axes.set_title(f"held samples, {', '.join(netlists)} netlist")
+    axes.set_title("held samples, extracted core")
     axes.grid(True, axis="y", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)
@@ -83,7 +46,7 @@ def main(arguments):
     parser.add_argument("plot", help="PNG to write")
     options = parser.parse_args(arguments)
     try:
-        points = read_values(options.values, options.row)
+        points = [point[1:] for point in read_values(options.values, options.row)]
     except ValuesError as error:
         print(f"sfdr_corner.py: error: {error}", file=sys.stderr)
         return 1
