@@ -2,16 +2,14 @@
 # bench.py    model bench: block runs, fit, prediction, comparison
 # ----------------------------------------------------------------------------
 
-import math
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.cli import MeasureError
+from measure.cli import run
 from measure.sfdr import measure as transistor_sfdr
 from measure.waveform import read_wrdata
 from measure.worst import worst
@@ -43,6 +41,13 @@ def environment(name):
     if not value:
         raise ModelError(f"{name} is not set")
     return value
+
+
+def number(text, name):
+    try:
+        return finite_number(float(text), name)
+    except ValueError:
+        raise ModelError(f"{name} is not a number: {text!r}")
 
 
 def netlist_cells(netlist):
@@ -92,7 +97,7 @@ def echoed(log_text, name):
     found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log_text, re.MULTILINE)
     if len(found) != 1:
         raise ModelError(f"{name} printed {len(found)} times by the noise deck")
-    return finite_number(float(found[0]), name)
+    return number(found[0], name)
 
 
 # ----------------------------------------------------------------------------
@@ -156,13 +161,13 @@ def fitted(folder, noise_log, threshold, corner):
 # Bench
 # ----------------------------------------------------------------------------
 
-def run():
+def results():
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     corner = environment("SIGNOFF_CORNER")
-    vdd = finite_number(float(environment("SIGNOFF_VDD")), "SIGNOFF_VDD")
-    seed = int(os.environ.get("SIGNOFF_SEED", "").strip() or 1)
+    vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    seed = int(number(os.environ.get("SIGNOFF_SEED", "").strip() or "1", "SIGNOFF_SEED"))
     cells = netlist_cells(netlist)
 
     # block runs, then the transistor sfdr deck of the same corner
@@ -182,7 +187,7 @@ def run():
 
     levels = parameters.reported["delay_levels_v"]
     delays = parameters.reported["delay_at_levels_s"]
-    results = {
+    printed = {
         "gain":              parameters.gain,
         "offset_mv":         parameters.offset * 1e3,
         "delay_low_ps":      delays[0] * 1e12,
@@ -200,23 +205,8 @@ def run():
         "transistor_sfdr_db": transistor["sfdr_db"],
         "sfdr_error_db":     abs(predicted["model_sfdr_db"] - transistor["sfdr_db"]),
     }
-    for key, value in results.items():
-        if not math.isfinite(value):
-            raise ModelError(f"{key} is not finite")
-    return results
-
-
-def main():
-    try:
-        results = run()
-    except (ModelError, MeasureError, OSError, ValueError) as error:
-        message = " ".join(str(error).split())
-        print(f"model.bench: error: {message}", file=sys.stderr)
-        return 1
-    for key, value in results.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+    return printed
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    run("model.bench", lambda arguments: results())

@@ -6,8 +6,10 @@ import json
 import math
 from dataclasses import dataclass, field
 
+from measure.cli import MeasureError
 
-class ModelError(Exception):
+
+class ModelError(MeasureError):
     pass
 
 

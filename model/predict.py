@@ -2,16 +2,12 @@
 # predict.py    held-sample spectra of the model
 # ----------------------------------------------------------------------------
 
-import argparse
-import math
-import sys
-
 import numpy as np
 
-from measure.cli import MeasureError
+from measure.cli import Parser, run
 from measure.sfdr import plot_spectrum, spectrum_figures
 from model.equation import held_samples
-from model.parameters import ModelError, load
+from model.parameters import load
 
 RATE      = 80e6
 AMPLITUDE = 0.1
@@ -32,10 +28,7 @@ def record(parameters, samples, cycles, generator=None, amplitude=AMPLITUDE, rat
 
 
 def spectrum(held, cycles, amplitude=AMPLITUDE):
-    try:
-        return spectrum_figures(held, cycles, amplitude)
-    except MeasureError as error:
-        raise ModelError(str(error))
+    return spectrum_figures(held, cycles, amplitude)
 
 
 def figures(parameters, seed):
@@ -52,29 +45,19 @@ def figures(parameters, seed):
     }
 
 
-def main(arguments):
-    parser = argparse.ArgumentParser(prog="model.predict")
+def measure(arguments):
+    parser = Parser(prog="model.predict")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--plot", help="long-record spectrum, PNG")
     parser.add_argument("parameters")
     options = parser.parse_args(arguments)
-    try:
-        parameters = load(options.parameters)
-        results = figures(parameters, options.seed)
-        if options.plot:
-            held = record(parameters, generator=np.random.default_rng(options.seed), **LONG)
-            plot_spectrum(options.plot, held, AMPLITUDE, RATE, LONG["cycles"],
-                          f"model, {LONG['samples']} held samples with noise")
-        for key, value in results.items():
-            if not math.isfinite(value):
-                raise ModelError(f"{key} is not finite")
-    except ModelError as error:
-        print(f"model.predict: error: {error}", file=sys.stderr)
-        return 1
-    for key, value in results.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+    parameters = load(options.parameters)
+    if options.plot:
+        held = record(parameters, generator=np.random.default_rng(options.seed), **LONG)
+        plot_spectrum(options.plot, held, AMPLITUDE, RATE, LONG["cycles"],
+                      f"model, {LONG['samples']} held samples with noise")
+    return figures(parameters, options.seed)
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    run("model.predict", measure)
