@@ -8,7 +8,7 @@ CORNER   ?= tt
 SIMDIR    = build/signoff/cacfol.sim
 
 .PHONY: test pytest signoff pending sfdr model-spectrum window layout extract rules layout-plot crossings \
-        crossing-runs datasheet-data iin-corners offset-seeds sfdr-frequency trackbw-plot spectrum-worst clean
+        crossing-runs datasheet-data iin-corners offset-seeds sfdr-frequency trackbw-plot spectrum-worst datasheet-tables clean
 
 # ----------------------------------------------------------------------------
 # CI
@@ -180,6 +180,23 @@ spectrum-worst: $(EXTRACTED)
 	SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(DATADIR)/spectrum_ss_hot/spec/sfdr/ss_hot/run.sp | head -1) \
 	  $(PYTHON) -m measure.sfdr --samples 128 --cycles 59 --amplitude 0.1 \
 	  --plot doc/spectrum_ss_hot.png $(DATADIR)/spectrum_ss_hot/spec/sfdr/ss_hot/sfdr.dat
+
+# Row tables and SFDR against corner from the values of a whole signoff run,
+# e.g. make datasheet-tables RUN_DIR=/path/build/signoff RUN_NAME="the CI run of ..."
+RUN_DIR       ?= build/signoff
+RUN_NAME      ?= the signoff run in $(RUN_DIR)
+WHOLE_SOURCES  = $(foreach bench,sfdr trackbw settle power,--source "$(bench)=extracted core") \
+                 $(foreach bench,loop noise bwratio window,--source "$(bench)=schematic") \
+                 --source "model=extracted core, model"
+
+datasheet-tables:
+	$(PYTHON) datasheet/rows.py --title "$(RUN_NAME)" $(WHOLE_SOURCES) \
+	  $(RUN_DIR)/cacfol/spec/values.csv signoff/cacfol.limits.toml signoff/cacfol.toml > doc/datasheet_rows.rst.part
+	$(PYTHON) datasheet/rows.py --title "$(RUN_NAME)" --source "trackbw=extracted" \
+	  $(RUN_DIR)/core/spec/values.csv signoff/core.limits.toml > doc/datasheet_core_rows.rst.part
+	mv doc/datasheet_rows.rst.part doc/datasheet_rows.rst
+	mv doc/datasheet_core_rows.rst.part doc/datasheet_core_rows.rst
+	$(PYTHON) datasheet/sfdr_corner.py --limit 60 $(RUN_DIR)/cacfol/spec/values.csv doc/sfdr_corner.png
 
 # the core is drawn and extracted only when its netlist is missing
 $(EXTRACTED):

@@ -29,11 +29,6 @@ def read_rows(paths):
     return rows, corners
 
 
-# signoff's netlist labels: whole-circuit decks take the extracted core from the
-# run's netlist, while block decks bring their own schematics
-SOURCES = {"layout": "extracted", "schematic": "extracted core", "configured": "schematic"}
-
-
 def corner_of(where):
     return where.split()[0]
 
@@ -47,13 +42,10 @@ def margin(value, spec):
     return value - spec["min"] if "min" in spec else spec["max"] - value
 
 
-def table(points, rows, corners):
-    by_row, sources = {}, {}
-    for name, where, value, unit, netlist in points:
+def table(points, rows, corners, sources):
+    by_row = {}
+    for name, where, value, unit, _ in points:
         by_row.setdefault(name, []).append((where, value, unit))
-        if netlist not in SOURCES:
-            raise ValuesError(f"row {name} comes from an unknown netlist {netlist!r}")
-        sources.setdefault(name, set()).add(SOURCES[netlist])
 
     lines = []
     for spec in rows:
@@ -83,7 +75,10 @@ def table(points, rows, corners):
         label = name + (" (stretch)" if spec.get("stretch") else "")
         if conditions:
             label += " at " + ", ".join(sorted(set(conditions)))
-        source = ", ".join(sorted(sources.get(name, [])))
+        bench = spec["figure"].split(".")[0]
+        if bench not in sources:
+            raise ValuesError(f"no --source for bench {bench} of row {name}")
+        source = sources[bench]
         lines.append([label, f"{limit} {unit}".strip()] + columns + [slack, source])
     return lines
 
@@ -91,12 +86,17 @@ def table(points, rows, corners):
 def main(arguments):
     parser = argparse.ArgumentParser(prog="rows.py")
     parser.add_argument("--title", required=True, help="the run that made the values")
+    parser.add_argument("--source", action="append", default=[], metavar="BENCH=TEXT",
+                        help="what a bench simulates, for the Source column")
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("limits", nargs="+", help="limit and configuration files with the rows")
     options = parser.parse_args(arguments)
     try:
+        sources = dict(item.split("=", 1) for item in options.source if "=" in item)
+        if len(sources) != len(options.source):
+            raise ValuesError("--source takes BENCH=TEXT")
         rows, corners = read_rows(options.limits)
-        lines = table(read_values(options.values), rows, corners)
+        lines = table(read_values(options.values), rows, corners, sources)
     except ValuesError as error:
         print(f"rows.py: error: {error}", file=sys.stderr)
         return 1

@@ -54,12 +54,15 @@ steps            3.16 to 3.32  +20 mV and back, each 3.25 ns into a hold phase
 ===============  ============  ===========================================================
 
 The polynomial is fitted by least squares to the held samples of both halves
-of the sweep, each set against the input at tn - tau(x). Without that
+of the sweep, less the first two after the fast ramp to -0.12 V, each set
+against the input at tn - tau(x). Without that
 correction the sweep's slope of 0.6 V/us times a delay of about 0.2 ns moves
 every sample by 0.1 mV, up on one half and down on the other. With it the
 fit leaves about 5 uV rms (tt). Orders above 4 only follow that residue.
 
-The delay at each level is the phase of the held samples' fundamental behind
+Each tone level's last sample is left out, because its hold phase holds the
+next level step, which reaches vhold through the open switch (design
+failures, note 4.1). The delay at each level is the phase of the held samples' fundamental behind
 that of the input samples, both fitted at the known frequency, divided by
 2 pi f. The parabola through the three delays is tau(x). A small tone is used
 because tau must be the delay of a level, not the settling time constant. A
@@ -100,7 +103,10 @@ the row model_sfdr holds at 3 dB at every corner. ``python3 -m model.predict
 4 Results
 ---------
 
-RESULTS
+In the CI run of ``.ci/run`` on a clean clone of commit a065b47, the model's
+SFDR was within 0.16 dB (ss_hot) to 2.08 dB (ss_cold) of the transistors',
+against at most 3 dB, and its 4096-sample SNDR was 57.27 to 58.35 dB. The
+model's figures at every corner are tabled in the datasheet, section 8.
 
 The planted fault hold_cap_quarter builds the hold capacitor from one of its
 four units, in the schematic and the layout alike. The following table gives

@@ -13,9 +13,14 @@ CASES  = ROOT / "tests" / "cases" / "datasheet"
 SCRIPT = ROOT / "datasheet" / "rows.py"
 
 
-def rows(values, limits="rows_limits.toml"):
-    return subprocess.run([sys.executable, str(SCRIPT), "--title", "a test", str(CASES / values),
-                           str(CASES / limits)], capture_output=True, text=True, timeout=60)
+SOURCES = ["--source", "sfdr=extracted core", "--source", "settle=extracted core",
+           "--source", "power=schematic", "--source", "model=model"]
+
+
+def rows(values, limits="rows_limits.toml", sources=SOURCES):
+    return subprocess.run([sys.executable, str(SCRIPT), "--title", "a test", *sources,
+                           str(CASES / values), str(CASES / limits)],
+                          capture_output=True, text=True, timeout=60)
 
 
 def table(process):
@@ -43,7 +48,6 @@ def test_worst_and_margin(values, sfdr):
 
 @pytest.mark.parametrize("values, limits, message", [
     ("rows_values_garbled.csv", "rows_limits.toml", "unreadable value"),
-    ("rows_values_unknown_netlist.csv", "rows_limits.toml", "unknown netlist"),
     ("rows_absent.csv", "rows_limits.toml", "cannot read"),
     ("rows_values.csv", "rows_absent.toml", "cannot read"),
 ])
@@ -52,3 +56,10 @@ def test_bad_input_fails(values, limits, message):
     assert process.returncode != 0
     assert process.stdout == ""
     assert message in process.stderr
+
+
+def test_bench_without_source_fails():
+    process = rows("rows_values.csv", sources=SOURCES[:6])
+    assert process.returncode != 0
+    assert process.stdout == ""
+    assert "no --source for bench model" in process.stderr

@@ -1,0 +1,252 @@
+Cacfol datasheet
+================
+
+Single-ended 80 MS/s track-and-hold, IHP SG13G2
+
+1 Function
+----------
+
+Cacfol samples a 0.2 Vpp input near 37 MHz at 80 MS/s and holds each sample
+on 2 pF for the quantizer that follows it. A gate-body driven flipped voltage
+follower buffers the 50 ohm input. Its input device M1 is an sg13_lv_pmos in
+its own n-well, with gate and well both on vin, so the loop sees gm + gmb. The
+buffer drives a bootstrapped NMOS switch onto the cap_cmim hold capacitor. A
+cascode mirror biases the buffer from a reference current and gives the input
+level vcm at which the driver must hold the input. An inverter-based clock
+generator turns the clock into non-overlapping track and hold phases. The
+block has no logic and no trim.
+
+Every figure below names the run that made it and whether it comes from the
+extracted layout, the schematic or the model. "Extracted core" means a run of
+the whole track-and-hold in which the drawn core (bias, buffer, switch and hold
+capacitor) is simulated from its extraction and the bootstrap and clock
+generator from their schematics. "Schematic" means a block testbench of the
+bias, buffer and switch schematics loaded with the extracted capacitance of
+the core's nets. The five corners are given in the following table.
+
+=======  =======  ======  ===========  ======================
+Corner   Process  Supply  Temperature  Resistors, capacitors
+=======  =======  ======  ===========  ======================
+tt       tt       1.20 V  27 C         typical
+ss_hot   ss       1.08 V  85 C         wcs
+ss_cold  ss       1.08 V  -40 C        wcs
+ff_cold  ff       1.32 V  -40 C        bcs
+ff_hot   ff       1.32 V  85 C         bcs
+=======  =======  ======  ===========  ======================
+
+2 Pins
+------
+
+The pins of the top cell cacfol are listed in the following table.
+
+=====  =========  ===========================================================
+Pin    Direction  Function
+=====  =========  ===========================================================
+vdd    supply     1.08 to 1.32 V
+vss    supply     ground and substrate
+vin    input      signal, from a 50 ohm source at the level vcm
+vhold  output     held sample, read before the next track phase begins
+clk    input      80 MHz clock, high for track, sampling on the falling edge
+iref   input      50 uA reference current, drawn from vdd
+vcm    output     input level for the driver, from the bias replica
+=====  =========  ===========================================================
+
+3 Operating conditions
+----------------------
+
+The conditions under which every figure holds are given in the following
+table.
+
+==================  ==============================================
+Condition           Value
+==================  ==============================================
+Supply              1.08 to 1.32 V
+Temperature         -40 to 85 C
+Clock               80 MHz, 50 % duty, 50 ps edges, from 50 ohm
+Reference current   50 uA
+Source              50 ohm
+Input range         vcm - 0.1 V to vcm + 0.1 V (0.2 Vpp)
+Load on vhold       cap_cmim of 8.2 by 8.2 um (the quantizer input)
+==================  ==============================================
+
+The input level vcm follows process and temperature, and a driver must
+follow it. Its values at the five corners are given in the following table,
+from the offset testbench with the input held at vcm (``make iin-corners``,
+one run a corner, extracted core).
+
+=======  =======
+Corner   vcm (V)
+=======  =======
+tt       0.4086
+ss_hot   0.2525
+ss_cold  0.2454
+ff_cold  0.5787
+ff_hot   0.6184
+=======  =======
+
+Under mismatch, vcm at tt ranges from 0.359 to 0.434 V over 30 fixed seeds
+(``make offset-seeds``).
+
+4 Performance
+-------------
+
+The following table gives every row of the specification and the project's
+own rows at every corner, with the margin of the worst value to its limit,
+from the CI run of ``.ci/run`` on a clean clone of commit a065b47 (``make
+datasheet-tables`` writes it from that run's values). A figure with a count
+in parentheses is the worst of that many fixed mismatch seeds. Rows marked
+"at vdd=1.08" ran at ff_hot with the supply at 1.08 V, a crossing of the
+specification's ranges. Stretch rows gate nothing.
+
+.. include:: datasheet_rows.rst
+
+Two rows are missed. The static HD2 of the buffer alone, over the input
+range, is -62.45 dBc at ff_hot and -56.89 dBc at ff_hot with 1.08 V against
+at most -70 dBc, because M1 has too little drain-source voltage at the bottom
+of the swing. The held SFDR, which is the figure that matters to the
+quantizer, meets 60 dB at every corner and at that crossing. The stretch rows
+for SFDR (66 dB) and bandwidth extension (1.4) are missed.
+
+The drawn core alone, with its extraction, gives the following track-mode
+bandwidth (same CI run).
+
+.. include:: datasheet_core_rows.rst
+
+5 Input current
+---------------
+
+The input current rises when hot, because M1's p+ source forward-biases
+into its n-well, which is the input. Part of that junction current leaves
+through the parasitic vertical pnp (M1's source as emitter, its well as base,
+the substrate as collector) into the substrate, and only the rest flows in
+vin. The following table gives both at the bottom, middle and top of the
+input range at every corner. A negative input current flows out of vin into
+the source. Iin is the current in vin and Isub the substrate current. The
+figures come from the iin testbench (schematic, with the
+extracted loads) at its operating points, one run a corner (``make
+iin-corners``, with the iin deck of commit 68bbce7, which is the one of this
+datasheet's commit).
+
+=======  ==========  ==========  ==========  ==========  ==========  ==========
+Corner   Iin, -0.1   Iin, 0      Iin, +0.1   Isub, -0.1  Isub, 0     Isub, +0.1
+=======  ==========  ==========  ==========  ==========  ==========  ==========
+tt       -0.852      -0.805      -0.766      0.659       0.642       0.629
+ss_hot   -67.6       -64.5       -62.8       84.7        82.4        80.8
+ss_cold  -0.0649     -0.0605     -0.0560     1.1e-8      1.1e-8      1.1e-8
+ff_cold  -0.378      -0.312      -0.272      1.9e-9      1.8e-9      1.8e-9
+ff_hot   -14.2       -13.2       -12.5       27.9        27.3        26.8
+=======  ==========  ==========  ==========  ==========  ==========  ==========
+
+Currents are in nA, and -0.1, 0 and +0.1 are the input in volts about vcm.
+At ss_hot the driver must sink up to 68 nA, and 85 nA flows into the
+substrate. Through the 50 ohm source the input current moves vin by 3.4 uV,
+which is negligible.
+
+6 Offset
+--------
+
+The offset is the held output with the input at vcm, minus the bias
+replica's prediction of the buffer output (node vtop of the bias block),
+read 0.5 ns before the last track phase of a 1.25 us run. It is taken before
+trim, because the block has none. Over 30 fixed mismatch seeds at tt (``make
+offset-seeds``, offset deck of commit 68bbce7, extracted core) it is given
+in the following table.
+
+==============  ==========
+Figure          Value
+==============  ==========
+Mean            -24.43 mV
+Sigma (n-1)     1.82 mV
+Least           -28.29 mV
+Greatest        -21.72 mV
+==============  ==========
+
+Most of the mean is the switch's pedestal, -21.4 mV at tt in the model's fit.
+Without mismatch, the offset is -24.24 mV at tt, -14.55 mV at ss_hot,
+-15.51 mV at ss_cold, -35.21 mV at ff_cold and -36.65 mV at ff_hot (``make
+iin-corners``, one run a corner, extracted core).
+
+7 Power and area
+----------------
+
+Total supply power with the clock running is 1.148 to 1.179 mW at tt over
+8 fixed mismatch seeds, against at most 1.3 mW (same CI run, extracted core).
+It includes the bootstrap, the clock generator and the 50 uA reference.
+
+The drawn core (bias, buffer, switch and hold capacitor) is 150.8 by
+144.8 um, and signoff gives its area as 21,865 um2 (same CI run). It is DRC
+clean in the PDK's deck and matches its schematic in LVS. The bootstrap and
+the clock generator are not drawn yet.
+
+.. figure:: layout_core.png
+
+   The drawn core (``make layout-plot``, layout of commit c1d518e, which is
+   the layout of this commit).
+
+8 Model
+-------
+
+The Python model (``model/``) predicts a held sample as
+y[n] = Av x + P(x) + e[n] with x = x(tn - tau(x(tn))). Its parameters are
+fitted at each corner to the extracted core by the model bench, and the same
+bench runs the transistor sfdr testbench for comparison. The following table
+gives its figures from the same CI run. The SFDR comparison uses the
+noise-free 128-sample record of the transistor testbench, and the long record
+is 4096 samples with the noise term, which only the model can afford.
+
+===================  ======  ======  =======  =======  ======  ======
+Figure               tt      ss_hot  ss_cold  ff_cold  ff_hot  Unit
+===================  ======  ======  =======  =======  ======  ======
+Model SFDR           64.40   62.93   62.34    63.86    68.67   dB
+Transistor SFDR      65.20   62.78   64.42    65.23    68.91   dB
+Difference           0.79    0.16    2.08     1.36     0.24    dB
+Long-record SNDR     57.85   57.27   58.35    58.19    57.33   dB
+Long-record SFDR     64.77   63.25   62.58    64.16    69.37   dB
+Gain                 0.9815  0.9810  0.9801   0.9819   0.9827
+Pedestal             -21.4   -15.7   -15.8    -28.5    -28.5   mV
+Delay at vcm         -164    -283    -299     -96      -89     ps
+Delay spread         7.8     9.5     10.1     7.3      5.1     ps
+Settling constant    702     875     709      554      743     ps
+Noise (estimate)     77.1    78.8    65.6     73.1     89.2    uV rms
+kT/C                 43.8    45.7    36.9     40.6     50.4    uV rms
+Sampled capacitance  2.16    2.37    2.37     1.95     1.95    pF
+===================  ======  ======  =======  =======  ======  ======
+
+The delay is measured from the falling edge of phi_t, so a negative delay
+means the switch opens before that edge. The delay spread is the largest
+difference between the delays at -80, 0 and +80 mV. The long-record SNDR is
+set mostly by the noise estimate, which holds kT/C. The model is described in the
+document on the model of errors and noise, with its figures under the
+hold-capacitor fault.
+
+.. figure:: model_spectrum_ss_hot.png
+
+   The model's 4096-sample spectrum at ss_hot, with noise (``make
+   model-spectrum CORNER=ss_hot`` on commit 9b96a9a, model fitted to the
+   extracted core): SFDR 63.25 dB, SNDR 57.27 dB.
+
+9 Curves
+---------
+
+.. figure:: spectrum_ss_hot.png
+
+   Held spectrum at ss_hot, the corner with the lowest SFDR: 128 samples of
+   a 0.2 Vpp, 36.875 MHz input at 80 MS/s (``make spectrum-worst`` on commit
+   fbe5d25, extracted core). SFDR 62.78 dB, SNDR 62.24 dB, HD2 limits it.
+
+.. figure:: sfdr_corner.png
+
+   Held SFDR at 36.875 MHz against corner, with the limit of 60 dB (``make
+   datasheet-tables`` from the CI run on commit a065b47, extracted core).
+
+.. figure:: sfdr_frequency.png
+
+   Held SFDR and SNDR against input frequency at tt, on bins 5 to 59 of a
+   128-sample record (``make sfdr-frequency`` on commit fbe5d25, extracted
+   core). SFDR falls from 72.2 dB at 3.1 MHz to 65.2 dB at 36.9 MHz.
+
+.. figure:: trackbw.png
+
+   Track-mode gain from the source to vhold at tt, relative to 10 MHz
+   (``make trackbw-plot`` on commit fbe5d25, extracted core). The -3 dB
+   frequency is 552.2 MHz, with 0.8 dB of peaking near 200 MHz.

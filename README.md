@@ -30,15 +30,17 @@ The bootstrap and the clock generator beside it are schematics.
 ## 1 Results
 
 The table gives the worst value of every row over its corners and seeds, from
-the CI run of `.ci/run` on a clean clone of commit c1d518e (2026-12-25),
+the CI run of `.ci/run` on a clean clone of commit a065b47 (2026-12-25),
 which ran `signoff run signoff/cacfol.toml` and `signoff run signoff/core.toml`.
 Whole-circuit rows (sfdr, settle, trackbw, power) simulate the extracted
 core with the bootstrap and clock generator as schematics ("extracted"
 below). Block rows (loop, noise, bwratio, window) simulate the schematic of
 the buffer and bias with the extracted capacitance of their ports as loads
 ("schematic"). Corners are tt, ss_hot, ss_cold, ff_cold and ff_hot; the
-mismatch rows ran 8 fixed seeds at the corner named. Nothing here is from the
-model, which is not built yet.
+mismatch rows ran 8 fixed seeds at the corner named. The model_sfdr row
+compares the Python model, fitted to the extracted core at each corner, with
+the transistors at the same corner. `doc/datasheet.rst` gives every row at
+every corner with its margin.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -64,28 +66,30 @@ model, which is not built yet.
 | bootstrap gate-source or gate-drain voltage (boot_vgs, own row) | at most 1.65 V | 1.461 V | ff_cold | extracted | met |
 | static HD2 of the buffer over +-0.1 V (buffer_static_hd2, own row) | at most -70 dBc | -62.45 dBc | ff_hot | schematic | missed, in `signoff/pending` |
 | the same at ff, 85 C, 1.08 V (buffer_static_hd2_low_supply, own row) | at most -70 dBc | -56.89 dBc | ff_hot at 1.08 V | schematic | missed, in `signoff/pending` |
-| model SFDR against transistor SFDR (model_sfdr) | at most 3 dB | none | | | not built, in `signoff/pending` |
+| model SFDR against transistor SFDR (model_sfdr) | at most 3 dB | 2.08 dB | ss_cold | extracted core, model | met |
 
 The two rows at ff_hot and 1.08 V keep a crossing case of `make crossings`.
 The drawn core is clean
 in the PDK's DRC deck, matches its schematic in LVS, and is 151.0 by 144.8 um
 (21,865 um2 from signoff). The project's LU.b and wide-metal spacing counts
 are zero (`make rules`); signoff cannot measure them as rows, which stand in
-`signoff/pending` with a reason that starts with 'tool:'. Both planted faults
-are caught: M1's well tied to vout fails bw_ratio, and the dropped p-tap ring
-around the switch fails DRC on LU.b. Both configurations end in SIGNOFF OPEN,
-because the model, its row and the open rows above stand in
-`signoff/pending`.
+`signoff/pending` with a reason that starts with 'tool:'. The three planted
+faults are caught: M1's well tied to vout fails bw_ratio, the hold capacitor
+built from one of its four units (schematic and layout alike) fails snr at
+ff_hot with 55.28 dB, and the dropped p-tap ring around the switch fails DRC
+on LU.b. Both configurations end in SIGNOFF OPEN, because the two static HD2
+rows and the two 'tool:' rows stand in `signoff/pending`.
 
 ![Drawn core](doc/layout_core.png)
 
-The drawn core, from `make layout-plot` (layout of commit c1d518e).
+The drawn core, from `make layout-plot` (layout of commit c1d518e, unchanged
+since).
 
 ![Spectrum of held samples at tt](doc/spectrum_tt.png)
 
-The spectrum of 128 held samples at tt (`make sfdr` on commit 1a0a980,
-schematic with estimated wire loads, before the core was drawn): SFDR
-65.42 dB, SNDR 64.88 dB, HD2 -65.42 dBc at 6.25 MHz, HD3 -75.29 dBc.
+The spectrum of 128 held samples at tt (`make sfdr` on commit a065b47,
+extracted core): SFDR 65.20 dB, SNDR 64.78 dB, HD2 -65.20 dBc at 6.25 MHz,
+HD3 -76.22 dBc.
 
 ## 2 Blocks
 
@@ -132,9 +136,11 @@ counts, then `signoff run` on every configuration in `signoff/`):
     make test
 
 `.ci/run` installs what the tests use and runs `make test`. On a clean clone
-of commit c1d518e with an empty HOME it took 16 min 47 s on 8 cores and
-107.6 CPU-minutes (user 106.4 plus sys 1.1 of `time`), against a budget of
-200 CPU-minutes, because a later machine may have only 2 cores.
+of commit a065b47 with an empty HOME it took 23 min 34 s on 8 cores and
+154.0 CPU-minutes (user 152.4 plus sys 1.6 of `time`), against a budget of
+200 CPU-minutes, because a later machine may have only 2 cores. The model
+bench, which also runs its own sfdr testbench, takes about 9 CPU-minutes a
+corner of that.
 
 Other targets are given in the following table.
 
@@ -146,6 +152,8 @@ Other targets are given in the following table.
 | `make layout-plot` | writes `doc/layout_core.png` |
 | `make crossings` | runs the crossing cases outside CI (about 32 CPU-minutes) |
 | `make window` | the buffer's headroom window at ff_hot and ss_cold |
+| `make model-spectrum CORNER=ss_hot` | fits the model at one corner and writes its 4096-sample spectrum (`doc/model_spectrum_ss_hot.png`) |
+| `make datasheet-tables RUN_DIR=... RUN_NAME=...` | writes the datasheet's row tables and `doc/sfdr_corner.png` from a whole signoff run |
 | `make iin-corners` | input and substrate current at three swing points, with vcm and offset, at the five corners (`build/datasheet/iin.txt`) |
 | `make offset-seeds` | held offset over 30 fixed mismatch seeds at tt, with mean and sigma (`build/datasheet/offset.txt`, about 60 CPU-minutes) |
 | `make sfdr-frequency` | held SFDR at tt for tones in bins 5, 15, 29, 45 and 59 of 128 (`build/datasheet/sfdr_frequency.txt`, `doc/sfdr_frequency.png`) |
@@ -167,6 +175,8 @@ signoff run with `python3 datasheet/sfdr_corner.py VALUES PNG`.
 
 ## 5 Documents
 
+- `doc/datasheet.rst`: the datasheet, with every figure's run and source.
+- `doc/model.rst`: the Python model of errors and noise, its fit and its limits.
 - `doc/design_review.rst`: the reviews of the plan and of the first circuit, with the failing case, the fix and the bench that covers each finding.
 - `doc/buffer_window.rst`: the buffer's headroom window and linearity.
 - `doc/switch_bootstrap.rst`: switch, bootstrap and clock generator.
