@@ -11,6 +11,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from datasheet.runs import rst_table  # noqa: E402
 
 # figure judged for each bench, and the row that holds its limit
 ROWS = {
@@ -138,16 +141,6 @@ def table_rows(runs, limits):
             rows.append([run["bench"], run["case"], figure, value,
                          limit_text(minimum, maximum, unit), name, status])
     return rows
-
-
-def rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "  ".join(f"{cell:<{width}}" for cell, width in zip(cells, widths)).rstrip()
-
-    return "\n".join([rule, line(header), rule, *map(line, rows), rule]) + "\n"
 
 
 def render(runs, limits):

@@ -27,7 +27,6 @@ SWEEP     = (1.065e-6, 1.84e-6)
 TONES     = [(1.84e-6 + 0.44e-6 * number + 40e-9, 1.84e-6 + 0.44e-6 * (number + 1) - 10e-9)
              for number in range(3)]
 STEPS     = (3.2095e-6, 3.2595e-6)
-STEP_SIZE = 0.02
 PERIOD    = 12.5e-9
 ORDER     = 4
 

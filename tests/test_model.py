@@ -179,7 +179,6 @@ def test_bench_windows_follow_the_deck():
         assert start == pytest.approx(deck["tone_at"] + number * deck["tone_time"] + 40e-9)
         assert stop == pytest.approx(deck["tone_at"] + (number + 1) * deck["tone_time"] - 10e-9)
     assert bench.STEPS == pytest.approx((deck["steps_at"] + 49.5e-9, deck["steps_at"] + 99.5e-9))
-    assert bench.STEP_SIZE == deck["step"]
 
 
 def test_prepare_drops_the_cells_that_the_netlist_holds():
