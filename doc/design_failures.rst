@@ -363,6 +363,18 @@ its fix. All runs were schematic simulations in ngspice.
    v(xdut.xcore.xbias_vtop); at tt it gives -24.2 mV between the held value
    and the replica's prediction (extracted core, one run, not a row).
 
+3.11 Level guard at other input frequencies
+   The start-up guard compared the mean of vcm over two windows of six
+   periods of 36.875 MHz. At 9.375 MHz those windows held no whole number of
+   the tone's periods, its ripple moved the two means apart, and the sfdr
+   testbench stopped with vcm "still moving by 0.17 mV". Windows of whole
+   tone periods placed back to back then failed at 3.125 MHz, because one
+   320 ns period reached back into the start-up. The sfdr testbench now
+   declares its tone (.csparam tone), each window holds whole periods of it,
+   and the windows stay 163 ns apart. With no tone, or at 36.875 MHz, the
+   guard is as before. Found by the held-SFDR runs against input frequency
+   (make sfdr-frequency), one run a frequency at tt.
+
 4 Model
 -------
 
