@@ -5,6 +5,7 @@
 import numpy as np
 
 from measure.edges import rising_edges
+from measure.held import read_held
 from model.parameters import ModelError
 
 
@@ -19,15 +20,15 @@ def held_record(time, vhold, input_level, phi_t, threshold, before=0.5e-9):
     instant is paired with the first rising edge after it.
     """
     falls = falling_edges(time, phi_t, threshold)
-    rises = rising_edges(time, phi_t, threshold)
+    rises, values = read_held(time, vhold, phi_t, threshold, before)
     instants, inputs, held = [], [], []
     for fall in falls:
-        later = rises[rises > fall]
-        if later.size == 0 or later[0] - before <= fall:
+        index = np.searchsorted(rises, fall, side="right")
+        if index == rises.size or rises[index] - before <= fall:
             continue
         instants.append(fall)
         inputs.append(np.interp(fall, time, input_level))
-        held.append(np.interp(later[0] - before, time, vhold))
+        held.append(values[index])
     if len(instants) < 2:
         raise ModelError("phi_t gives fewer than two held samples")
     return np.array(instants), np.array(inputs), np.array(held)

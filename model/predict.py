@@ -27,15 +27,11 @@ def record(parameters, samples, cycles, generator=None, amplitude=AMPLITUDE, rat
     return held_samples(signal, instants, parameters, generator)
 
 
-def spectrum(held, cycles, amplitude=AMPLITUDE):
-    return spectrum_figures(held, cycles, amplitude)
-
-
 def figures(parameters, seed):
     """Model SFDR of the transistor bench's noise-free record, and long-record figures with e[n]."""
-    short = spectrum(record(parameters, **SHORT), SHORT["cycles"])
+    short = spectrum_figures(record(parameters, **SHORT), SHORT["cycles"], AMPLITUDE)
     generator = np.random.default_rng(seed)
-    long = spectrum(record(parameters, generator=generator, **LONG), LONG["cycles"])
+    long = spectrum_figures(record(parameters, generator=generator, **LONG), LONG["cycles"], AMPLITUDE)
     return {
         "model_sfdr_db":  short["sfdr_db"],
         "model_hd2_dbc":  short["hd2_dbc"],

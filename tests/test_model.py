@@ -13,7 +13,8 @@ import pytest
 from model import bench, fit
 from model.equation import held_samples
 from model.parameters import ModelError, Parameters, load, save
-from model.predict import figures, record, spectrum
+from measure.sfdr import spectrum_figures
+from model.predict import figures, record
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -27,7 +28,7 @@ def ideal(polynomial=(0.0, 1.0), delay=(0.0, 0.0, 0.0), noise=0.0):
 
 
 def short_record(parameters):
-    return spectrum(record(parameters, 128, 59), 59)
+    return spectrum_figures(record(parameters, 128, 59), 59, AMPLITUDE)
 
 
 # ----------------------------------------------------------------------------
