@@ -8,7 +8,7 @@ CORNER   ?= tt
 SIMDIR    = build/signoff/cacfol.sim
 
 .PHONY: test pytest signoff pending sfdr model-spectrum window layout extract rules layout-plot crossings \
-        crossing-runs datasheet-data iin-corners offset-seeds sfdr-frequency trackbw-plot spectrum-worst datasheet-tables clean
+        crossing-runs review-runs seed-runs level-runs datasheet-data iin-corners offset-seeds sfdr-frequency trackbw-plot spectrum-worst datasheet-tables clean
 
 # ----------------------------------------------------------------------------
 # CI
@@ -117,6 +117,46 @@ $(CROSSDIR)/%.txt: $(CROSSINGS)
 	$(call cross_run,$(word 1,$(subst ., ,$*)),$(word 2,$(subst ., ,$*)))
 
 # ----------------------------------------------------------------------------
+# Seeds, crossings and input level where the corners leave least margin
+# ----------------------------------------------------------------------------
+
+REVIEWDIR      = build/review
+REVIEW_SAMPLES = 8
+LEVEL_STEPS    = -0.06,-0.04,-0.02,0.02,0.04,0.06
+SEED_RUNS      = $(REVIEWDIR)/seeds.sfdr.ss_hot.log $(REVIEWDIR)/seeds.sfdr.ff_hot_low.log \
+                 $(REVIEWDIR)/seeds.settle.ss_cold.log $(REVIEWDIR)/seeds.settle.ss_bcs_cold.log
+LEVEL_RUNS_SS  = $(REVIEWDIR)/level.ss_hot.log $(REVIEWDIR)/level.ff_hot_low.log
+REVIEW_CROSS   = $(CROSSDIR)/sfdr.ff_wcs_hot.txt $(CROSSDIR)/sfdr.ff_wcs_hot_low.txt \
+                 $(CROSSDIR)/noise.ss_bcs_hot.txt $(CROSSDIR)/noise.ff_hot_low.txt
+
+# Not run by CI: about 150 CPU-minutes, at most three simulations at once.
+# Each record is kept, failed or not, and its table lists a failed case.
+review-runs: $(EXTRACTED)
+	$(MAKE) -j3 seed-runs level-runs $(REVIEW_CROSS)
+	$(PYTHON) crossings/table.py $(REVIEW_CROSS) > $(REVIEWDIR)/crossings.rst
+	@status=0; \
+	for record in $(filter $(REVIEWDIR)/seeds.sfdr.%,$(SEED_RUNS)) $(LEVEL_RUNS_SS); do \
+	  $(PYTHON) datasheet/cases.py --figure sfdr_db:dB --figure hd2_dbc:dBc --figure hd3_dbc:dBc \
+	    --output $${record%.log}.txt $$record || status=1; \
+	done; \
+	for record in $(filter $(REVIEWDIR)/seeds.settle.%,$(SEED_RUNS)); do \
+	  $(PYTHON) datasheet/cases.py --figure error_pct:% --output $${record%.log}.txt $$record || status=1; \
+	done; \
+	cat $(REVIEWDIR)/crossings.rst $(REVIEWDIR)/*.txt; exit $$status
+
+seed-runs: $(SEED_RUNS)
+
+level-runs: $(LEVEL_RUNS_SS)
+
+# seeds.BENCH.CORNER.log
+$(REVIEWDIR)/seeds.%.log: $(CROSSINGS)
+	$(call data_run,signoff sim $(CROSSINGS) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples $(REVIEW_SAMPLES) -j 1)
+
+# the driver's level moved from vcm by each step, amplitude unchanged
+$(REVIEWDIR)/level.%.log: $(CROSSINGS) benches/sfdr.sp
+	$(call data_run,signoff sim $(CROSSINGS) sfdr --corner $* --samples 0 -j 1 --at offset=$(LEVEL_STEPS))
+
+# ----------------------------------------------------------------------------
 # Datasheet runs
 # ----------------------------------------------------------------------------
 
@@ -158,7 +198,8 @@ iin-corners: $(EXTRACTED)
 
 # held offset over fixed mismatch seeds at tt
 offset-seeds: $(EXTRACTED) $(DATADIR)/offset.log
-	$(PYTHON) datasheet/offset_seeds.py --samples $(OFFSET_SAMPLES) --output $(DATADIR)/offset.txt $(DATADIR)/offset.log
+	$(PYTHON) datasheet/cases.py --samples $(OFFSET_SAMPLES) --figure offset_mv:mV --figure shift_mv:mV \
+	  --figure vhold_v:V --output $(DATADIR)/offset.txt $(DATADIR)/offset.log
 	cat $(DATADIR)/offset.txt
 
 # held SFDR against input frequency at tt, on coherent bins of 128 samples

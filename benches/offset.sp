@@ -19,7 +19,7 @@ bsrc   src  0    v = v(lvl)
 
 * the core is simulated from its extraction, which names the replica's node
 * xbias_vtop
-.save v(vdd) v(xdut.xcore.xbias_vtop)
+.save v(vdd) v(vin) v(xdut.xcore.xbias_vtop)
 
 * ----------------------------------------------------------------------------
 * Run
@@ -38,7 +38,11 @@ let sample_time = track_start - 0.5n
 set sample_time = "$&sample_time"
 meas tran held find v(vhold) at=$sample_time
 meas tran replica find v(xdut.xcore.xbias_vtop) at=$sample_time
+meas tran input find v(vin) at=$sample_time
 let offset_mv = 1e3 * (held - replica)
+let shift_mv = 1e3 * (held - input)
 echo "offset_mv = $&offset_mv"
+echo "vhold_v = $&held"
+echo "shift_mv = $&shift_mv"
 .endc
 .end

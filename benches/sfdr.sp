@@ -16,11 +16,12 @@ cacfol sfdr bench
 .param clock_stop = 1
 .param fin        = 36.875e6
 .param amp        = 0.1
+.param offset     = 0
 
 * guard.ngs fits its windows to whole periods of the tone
 .csparam tone     = {fin}
 
-bsrc   src  0    v = v(lvl) + {amp} * sin(2 * pi * {fin} * time)
+bsrc   src  0    v = v(lvl) + {offset} + {amp} * sin(2 * pi * {fin} * time)
 .include $ROOT/benches/drive.inc
 
 .save v(xdut.phi_tb) v(xdut.phi_h) v(xdut.phi_hb) v(vin) v(vcm) v(vdd) v(vss)

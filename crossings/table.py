@@ -22,6 +22,7 @@ ROWS = {
     "trackbw": [("bw_mhz", "track_bw")],
     "settle":  [("error_pct", "settling")],
     "sfdr":    [("sfdr_db", "sfdr")],
+    "noise":   [("snr_est_db", "snr")],
 }
 
 LIMITS = [ROOT / "signoff" / "cacfol.limits.toml", ROOT / "signoff" / "cacfol.toml"]

@@ -10,7 +10,7 @@ from runs import RunError, only_case, read_record, report_failures, rst_table, w
 
 POINTS   = ["bottom", "middle", "top"]
 CURRENTS = [f"iin_{point}_na" for point in POINTS] + [f"isub_{point}_na" for point in POINTS]
-LEVEL    = ["vcm_v", "offset_mv"]
+LEVEL    = ["vcm_v", "vhold_v", "shift_mv", "offset_mv"]
 
 
 def collect(paths):
@@ -41,7 +41,8 @@ def render(currents, levels):
             held = ["failed"] * len(LEVEL)
             failures.append((f"offset {corner}", level.failure))
         else:
-            held = [f"{level.figures['vcm_v']:.4f}", f"{level.figures['offset_mv']:.3f}"]
+            held = [f"{level.figures['vcm_v']:.4f}", f"{level.figures['vhold_v']:.4f}",
+                    f"{level.figures['shift_mv']:.2f}", f"{level.figures['offset_mv']:.3f}"]
         if case.failure:
             values = ["failed"] * len(CURRENTS)
             failures.append((f"iin {corner}", case.failure))

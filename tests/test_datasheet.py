@@ -55,38 +55,56 @@ def test_sfdr_corner_bad_values_fail(tmp_path, values, message):
 # Offset over seeds
 # ----------------------------------------------------------------------------
 
-# offsets of 1, 2 and 4 mV: the sample sigma is 1.5275 mV, the population one 1.2472 mV
+# offsets of 1, 2 and 4 mV: the sample sigma is 1.5275 mV, the population one
+# 1.2472 mV; shifts of 310, 305 and 320 mV put the least in the middle
 def test_offset_statistics(tmp_path):
     table = tmp_path / "offset.txt"
-    result = script("offset_seeds.py", "--samples", 3, "--output", table, CASES / "offset.log")
+    result = script("cases.py", "--samples", 3, "--figure", "offset_mv:mV", "--figure", "shift_mv:mV",
+                    "--output", table, CASES / "offset.log")
     assert result.returncode == 0, result.stderr
     text = table.read_text()
-    assert "samples run  3 of 3" in text
-    assert "mean         2.3333 mV" in text
-    assert "sigma (n-1)  1.5275 mV" in text
-    assert "3       3     4.0000" in text
+    offset, shift = text.split("offset_mv\n\n")[1].split("shift_mv\n\n")
+    assert "Cases read: 3 of 3." in text
+    assert "mean         2.3333 mV" in offset
+    assert "sigma (n-1)  1.5275 mV" in offset
+    assert "least        1.0000 mV" in offset
+    assert "greatest     4.0000 mV" in offset
+    assert "mean         311.6667 mV" in shift
+    assert "sigma (n-1)  7.6376 mV" in shift
+    assert "least        305.0000 mV" in shift
+    assert "greatest     320.0000 mV" in shift
+    assert "tt_sample_3  3     4.0000     320.0000" in text
 
 
 def test_failed_seed_is_listed(tmp_path):
     table = tmp_path / "offset.txt"
-    result = script("offset_seeds.py", "--samples", 3, "--output", table, CASES / "offset_failed.log")
+    result = script("cases.py", "--samples", 3, "--figure", "offset_mv", "--output", table,
+                    CASES / "offset_failed.log")
     assert result.returncode != 0
-    assert "sample 2 failed: error: vcm still moving" in result.stderr
+    assert "tt_sample_2 failed: error: vcm still moving" in result.stderr
     text = table.read_text()
-    assert "samples run  2 of 3" in text
-    assert "2       2     failed" in text
+    assert "Cases read: 2 of 3." in text
+    assert "tt_sample_2  2     failed" in text
 
 
-@pytest.mark.parametrize("record, samples, message", [
-    ("offset.log", 30, "not 30"),
-    ("absent.log", 3, "missing run record"),
+def test_every_case_without_samples(tmp_path):
+    table = tmp_path / "level.txt"
+    result = script("cases.py", "--figure", "vcm_v:V", "--output", table, CASES / "level" / "tt.log")
+    assert result.returncode == 0, result.stderr
+    assert "tt    none  0.5321" in table.read_text()
+
+
+@pytest.mark.parametrize("record, samples, figure, message", [
+    ("offset.log", 30, "offset_mv", "not 30"),
+    ("absent.log", 3, "offset_mv", "missing run record"),
+    ("offset.log", 3, "gain_db", "printed no gain_db"),
 ])
-def test_offset_bad_record_fails(tmp_path, record, samples, message):
+def test_offset_bad_record_fails(tmp_path, record, samples, figure, message):
     table = tmp_path / "offset.txt"
-    result = script("offset_seeds.py", "--samples", samples, "--output", table, CASES / record)
+    result = script("cases.py", "--samples", samples, "--figure", figure, "--output", table,
+                    CASES / record)
     assert result.returncode != 0
-    assert message in result.stderr
-    assert not table.exists()
+    assert message in (result.stderr + (table.read_text() if table.exists() else ""))
 
 
 # ----------------------------------------------------------------------------
@@ -99,7 +117,7 @@ def test_iin_table(tmp_path):
                     CASES / "iin" / "tt.log", CASES / "level" / "tt.log")
     assert result.returncode == 0, result.stderr
     rows = [line.split() for line in table.read_text().splitlines() if line.startswith("tt ")]
-    assert rows == [["tt", "0.5321", "1.250", "-0.8522", "-0.805", "-0.7657",
+    assert rows == [["tt", "0.5321", "0.8377", "305.60", "1.250", "-0.8522", "-0.805", "-0.7657",
                      "0.6594", "0.6421", "0.6288"]]
 
 

@@ -37,3 +37,9 @@ name   = "sfdr"
 figure = "sfdr.sfdr_db"
 min    = 60
 unit   = "dB"
+
+[[spec]]
+name   = "snr"
+figure = "noise.snr_est_db"
+min    = 57
+unit   = "dB"
