@@ -6,17 +6,22 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 SIMDIR    = build/signoff/cacfol.sim
+EXTRACTED = build/layout/cacfol_core.merged.spice
 
-.PHONY: test pytest signoff pending sfdr model-spectrum window layout extract rules layout-plot crossings \
+.PHONY: test packages pytest signoff pending sfdr model-spectrum window layout extract rules layout-plot crossings \
         crossing-runs review-runs seed-runs level-runs datasheet-data iin-corners offset-seeds sfdr-frequency trackbw-plot spectrum-worst datasheet-tables clean
 
 # ----------------------------------------------------------------------------
 # CI
 # ----------------------------------------------------------------------------
 
-test: pytest pending extract rules signoff
+test: packages pytest pending extract signoff
 
-pytest:
+# the Python packages that the scripts and tests import
+packages:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+pytest: packages
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs whole, and the first failure is kept for the exit code
@@ -33,7 +38,7 @@ pending:
 # ----------------------------------------------------------------------------
 
 # main job: held-sample spectrum at one corner, with its plot
-sfdr:
+sfdr: packages $(EXTRACTED)
 	signoff sim signoff/cacfol.toml sfdr --corner $(CORNER)
 	SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(SIMDIR).sfdr/spec/sfdr/$(CORNER)/run.sp | head -1) \
 	  $(PYTHON) -m measure.sfdr --samples 128 --cycles 59 --amplitude 0.1 \
@@ -170,7 +175,6 @@ TRACK_TONES    = 10e6,50e6,100e6,200e6,300e6,400e6,500e6,600e6,800e6,1000e6,1300
 IIN_RUNS       = $(foreach corner,$(DATA_CORNERS),$(DATADIR)/iin/$(corner).log)
 LEVEL_RUNS     = $(foreach corner,$(DATA_CORNERS),$(DATADIR)/level/$(corner).log)
 SFDR_RUNS      = $(foreach bin,$(SFDR_BINS),$(DATADIR)/sfdr/bin$(bin).log)
-EXTRACTED      = build/layout/cacfol_core.merged.spice
 WHOLE          = benches/drive.inc benches/guard.ngs
 
 # Each run keeps its command, output and exit status in NAME.log beside its

@@ -39,7 +39,7 @@ source $ROOT/benches/guard.ngs
 wrdata sfdr.dat v(vhold) v(xdut.phi_t)
 
 * ----------------------------------------------------------------------------
-* Bootstrap device voltages over the whole run, supply ramp included
+* Bootstrap and switch device voltages over the whole run, supply ramp included
 * ----------------------------------------------------------------------------
 
 set bp = xdut.xboot
@@ -130,8 +130,11 @@ let boot_vgs = max(boot_vgs, max(vecmax(abs(b_phi_h - b_vss)), vecmax(abs(b_phi_
 * xmup
 let boot_vds = max(boot_vds, vecmax(abs(v({$bp}.mid) - b_vdd)))
 let boot_vgs = max(boot_vgs, max(vecmax(abs(v({$bp}.enable) - b_vdd)), vecmax(abs(v({$bp}.enable) - v({$bp}.mid)))))
+* xsw, the sampling switch on the boosted gate
+let boot_vds = max(boot_vds, vecmax(abs(b_vin_sw - v(vhold))))
+let boot_vgs = max(boot_vgs, max(vecmax(abs(b_gate - v(vhold))), vecmax(abs(b_gate - b_vin_sw))))
 * every node must exist, or the figures below are not printed as numbers
-let boot_ok = vecmax(0*v({$bp}.boost) + 0*v({$bp}.boostb) + 0*v({$bp}.bot) + 0*v({$bp}.enable) + 0*v({$bp}.enb) + 0*v({$bp}.enmid) + 0*b_gate + 0*v({$bp}.gtop) + 0*v({$bp}.mid) + 0*b_phi_h + 0*b_phi_hb + 0*b_phi_t + 0*b_phi_tb + 0*v({$bp}.tbd) + 0*v({$bp}.tbn) + 0*v({$bp}.top) + 0*v({$bp}.vclamp) + 0*b_vdd + 0*b_vin_sw + 0*b_vss) + 1
+let boot_ok = vecmax(0*v(vhold) + 0*v({$bp}.boost) + 0*v({$bp}.boostb) + 0*v({$bp}.bot) + 0*v({$bp}.enable) + 0*v({$bp}.enb) + 0*v({$bp}.enmid) + 0*b_gate + 0*v({$bp}.gtop) + 0*v({$bp}.mid) + 0*b_phi_h + 0*b_phi_hb + 0*b_phi_t + 0*b_phi_tb + 0*v({$bp}.tbd) + 0*v({$bp}.tbn) + 0*v({$bp}.top) + 0*v({$bp}.vclamp) + 0*b_vdd + 0*b_vin_sw + 0*b_vss) + 1
 let boot_vds_max_v = boot_vds * boot_ok
 let boot_vgs_max_v = boot_vgs * boot_ok
 echo boot_vds_max_v = $&boot_vds_max_v

@@ -14,7 +14,7 @@ import pytest
 
 ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "rules.py"
-CASES  = Path(__file__).resolve().parent / "cases" / "rules"
+MAKER  = Path(__file__).resolve().parent / "cases" / "make_rule_cases.py"
 FIGURE = re.compile(r"^(\w+) = (\d+)$")
 
 FIGURES = [
@@ -40,6 +40,17 @@ def run_rules(*arguments):
     return process, figures
 
 
+# the cases are drawn afresh for each session, because no GDS is committed
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rules")
+    spec = importlib.util.spec_from_file_location("make_rule_cases", MAKER)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    module.write_cases(folder)
+    return folder
+
+
 def load_rules():
     spec = importlib.util.spec_from_file_location("rules", SCRIPT)
     module = importlib.util.module_from_spec(spec)
@@ -51,15 +62,15 @@ def load_rules():
 # Counts
 # ----------------------------------------------------------------------------
 
-def test_clean_case_counts_nothing():
-    process, figures = run_rules(CASES / "clean.gds", "clean")
+def test_clean_case_counts_nothing(cases):
+    process, figures = run_rules(cases / "clean.gds", "clean")
     assert process.returncode == 0, process.stderr
     assert list(figures) == FIGURES
     assert all(count == 0 for count in figures.values())
 
 
-def test_every_rule_counts_once():
-    process, figures = run_rules(CASES / "every_rule.gds", "every_rule")
+def test_every_rule_counts_once(cases):
+    process, figures = run_rules(cases / "every_rule.gds", "every_rule")
     assert process.returncode == 0, process.stderr
     assert figures == {name: 1 for name in FIGURES}
 
@@ -92,8 +103,8 @@ COUNTED = [
 
 
 @pytest.mark.parametrize("file, cell, counts", COUNTED, ids=[case[1] for case in COUNTED])
-def test_case_counts(file, cell, counts):
-    process, figures = run_rules(CASES / file, cell)
+def test_case_counts(cases, file, cell, counts):
+    process, figures = run_rules(cases / file, cell)
     assert process.returncode == 0, process.stderr
     expected = {name: counts.get(name, 0) for name in FIGURES}
     assert figures == expected
@@ -112,15 +123,15 @@ BROKEN = [
 
 
 @pytest.mark.parametrize("file, cell, message", BROKEN, ids=[case[0] for case in BROKEN])
-def test_broken_input_fails(file, cell, message):
-    process, figures = run_rules(CASES / file, cell)
+def test_broken_input_fails(cases, file, cell, message):
+    process, figures = run_rules(cases / file, cell)
     assert process.returncode != 0
     assert figures == {}
     assert message in process.stderr
 
 
-def test_missing_arguments_fail():
-    process, figures = run_rules(CASES / "clean.gds")
+def test_missing_arguments_fail(cases):
+    process, figures = run_rules(cases / "clean.gds")
     assert process.returncode != 0
     assert figures == {}
 
@@ -157,14 +168,14 @@ def test_layer_numbers_match_kit():
 # Gate used by CI
 # ----------------------------------------------------------------------------
 
-def test_require_zero_passes_a_clean_layout():
-    process, figures = run_rules(CASES / "clean.gds", "clean", "--require-zero")
+def test_require_zero_passes_a_clean_layout(cases):
+    process, figures = run_rules(cases / "clean.gds", "clean", "--require-zero")
     assert process.returncode == 0, process.stderr
     assert set(figures.values()) == {0}
 
 
-def test_require_zero_fails_on_any_count():
-    process, figures = run_rules(CASES / "every_rule.gds", "every_rule", "--require-zero")
+def test_require_zero_fails_on_any_count(cases):
+    process, figures = run_rules(cases / "every_rule.gds", "every_rule", "--require-zero")
     assert process.returncode == 1
     assert figures["lu_b_violations"] == 1
     assert "lu_b_violations" in process.stderr

@@ -2,14 +2,16 @@
 # make_rule_cases.py    writes the layout rule cases beside it
 # ----------------------------------------------------------------------------
 
-# This script writes every file in tests/cases/rules. The files are committed,
-# so rerun it only when a case changes: python3 tests/cases/make_rule_cases.py
+# The rule tests run this into a temporary folder, so no GDS is kept in the
+# repository. By hand: python3 tests/cases/make_rule_cases.py FOLDER
 
 from pathlib import Path
 
+import sys
+
 import klayout.db as db
 
-HERE = Path(__file__).resolve().parent / "rules"
+HERE = Path(".")
 
 # ----------------------------------------------------------------------------
 # Layers
@@ -204,8 +206,10 @@ def garbled():
     (HERE / "garbled.gds").write_text("HEADER 600\nBGNLIB\nthis is a text file\n")
 
 
-if __name__ == "__main__":
-    HERE.mkdir(exist_ok=True)
+def write_cases(folder):
+    global HERE
+    HERE = Path(folder)
+    HERE.mkdir(parents=True, exist_ok=True)
     clean()
     latchup()
     metal1()
@@ -214,3 +218,9 @@ if __name__ == "__main__":
     every_rule()
     no_active()
     garbled()
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: make_rule_cases.py FOLDER")
+    write_cases(sys.argv[1])
