@@ -94,12 +94,4 @@ xmdn  mid  phi_h  vss vss sg13_lv_nmos w=28u l=0.13u ng=6   $ gate falls in 86 p
 xmup  mid  enable vdd vdd sg13_lv_pmos w=4u  l=0.13u ng=1   $ small, its release kicks mid above vdd
 xcmid mid   vss    cap_cmim w=7u l=7u                  $ 74 fF, holds mid below 1.45 V at ff_cold
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-xcw_gate gate vss cparasitic c=20f                  $ gate line along the 70 um switch
-xcw_top  top  vss cparasitic c=10f                  $ top plate strap
-xcw_bot  bot  vss cparasitic c=10f                  $ bottom plate strap
-
 .ends cacfol_bootstrap
