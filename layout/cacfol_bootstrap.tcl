@@ -85,8 +85,8 @@ proc net_of {name terminal} {
 
 set riser_pitch 0.9
 set track_pitch 0.9
-set track_nets {phi_t phi_tb phi_h phi_hb vdd tbn tbd vclamp enmid enb enable
-                boost boostb mid gtop vin_sw bot gate top}
+set track_nets {phi_t phi_tb phi_h phi_hb vss vin_sw vdd tbn tbd vclamp enmid enb
+                enable boost boostb mid gtop bot gate top}
 set risers {}
 
 proc claimed {x y1 y2} {
@@ -390,6 +390,10 @@ foreach net {gate vin_sw} {
     rect m2 0 [expr {$track($net) - 0.3}] $pin_end [expr {$track($net) + 0.3}]
     reach $net $pin_end
 }
+
+# vss shields vin_sw from the phases
+drop vss [expr {$nmos_x1 + 0.5}] [expr {$nmos_y2 - 0.5}] 1
+reach vss $track_high(vin_sw)
 
 foreach net $track_nets {
     wire m4 0.4 $track_low($net) $track($net) $track_high($net) $track($net)
