@@ -123,6 +123,7 @@ proc drop {net x y from} {
     riser $net $x $y $from
 }
 
+# the same for a riser claimed already
 proc riser {net x y from} {
     global track
     set ty $track($net)
@@ -174,6 +175,7 @@ set source_y [expr {$nmos_y1 + 0.5}]
 set x [expr {$nmos_x1 + $ring + 2.0}]
 foreach name $nmos_row {
     if {$name eq "phases"} {
+        # room for the phase risers
         set phase_x [expr {$x - 1.0}]
         set x [expr {$x + [llength $phase_pins] * $riser_pitch + 1.0}]
         continue
@@ -349,7 +351,8 @@ foreach {well names} $wells {
     set x [expr {$x + $ring + 1.4}]
     foreach name $names {
         set span [expr {$mos_fingers($name) * ($mos_length($name) + 0.38) + 0.30}]
-        set x [expr {$x + [free_shift [list [expr {$x - 0.5}] $track([net_of $name gate]) $pmos_y1                                             [expr {$x + $span + 0.6}] $track([net_of $name drain]) $pmos_y1]]}]
+        set x [expr {$x + [free_shift [list [expr {$x - 0.5}] $track([net_of $name gate]) $pmos_y1 \
+                                            [expr {$x + $span + 0.6}] $track([net_of $name drain]) $pmos_y1]]}]
         piece $name [expr {$x - 0.31}] $pmos_y {*}$sources_up
         set gate_x($name)  [expr {[dev $name left] - 0.5}]
         set drain_x($name) [expr {[dev $name right] + 0.6}]
