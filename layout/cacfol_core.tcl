@@ -509,6 +509,11 @@ set core_x2 [expr {$switch_x2 + 1.0}]
 stack $gate_x $gate_y 1 2 0.3
 wire m2 0.6 $gate_x $gate_y $core_x2 $gate_y
 
+# vout out to the right edge on Metal2 from the last drain, below the gate
+# line, for the bootstrap's input
+set vout_y [expr {($vout_y1 + $vout_y2) / 2.0}]
+wire m2 0.6 [column sw_msw [dev sw_msw nf]] $vout_y $core_x2 $vout_y
+
 # ----------------------------------------------------------------------------
 # Rep, bias and supply resistors
 # ----------------------------------------------------------------------------
@@ -533,8 +538,8 @@ wire m4 0.5 $rrep_left $rrep_y $rep_x $rrep_y
 rect m2 [expr {$rrep_right - 0.2}] [expr {$sink_y1 + 0.2}] [expr {$rrep_right + 0.2}] $rrep_y
 via 1 [expr {$rrep_right - 0.15}] [expr {$sink_y1 + 0.3}] [expr {$rrep_right + 0.15}] [expr {$sink_y1 + 0.7}]
 
-# wide vss strap on Metal3 over the ring and the strip
-rect m3 $sink_x1 [expr {$sink_y1 - 0.5}] $strip_x2 [expr {$sink_y1 + 1.5}]
+# wide vss strap on Metal3 over the ring and the strip, out to the right edge
+rect m3 $sink_x1 [expr {$sink_y1 - 0.5}] $core_x2 [expr {$sink_y1 + 1.5}]
 foreach {id name fingers} $lower_row {
     via 2 [expr {[dev $id left] + 0.15}] [expr {$sink_y1 + 0.3}] [expr {[dev $id right] - 0.15}] [expr {$sink_y1 + 0.7}]
 }
@@ -628,6 +633,7 @@ set vdd_y   [expr {$band_top + 1.0}]
 set vdd_x   [expr {$cascode_x1 + 2.0}]
 set vdd_end [expr {$vdd_x2 - 0.5}]
 wire m3 2.0 $vdd_x $vdd_y $vdd_end $vdd_y
+wire m3 2.0 $vdd_end $vdd_y [expr {$core_x2 - 1.0}] $vdd_y
 stack $vdd_end [expr {$well_y2 - 0.5}] 1 3
 wire m3 0.6 $vdd_end [expr {$well_y2 - 0.5}] $vdd_end $vdd_y
 stack $vdd_x [expr {$cascode_y2 - 0.5}] 1 4
@@ -766,7 +772,7 @@ set port_boxes [list \
     vhold m6 [expr {$hold_x - 1.0}] [expr {$switch_y2 + 1.0}] [expr {$hold_x + 1.0}] [expr {$switch_y2 + 2.0}] \
     iref  m5 [expr {$iref_x + 3.0}] [expr {$iref_y - 0.2}] [expr {$iref_x + 3.6}] [expr {$iref_y + 0.2}] \
     vcm   m1 [expr {$replica_x1 + 1.5}] [expr {$replica_y2 - 0.8}] [expr {$replica_x1 + 2.1}] [expr {$replica_y2 - 0.2}] \
-    vout  m2 [expr {$vout_x - 0.3}] [expr {$vout_y1 + 0.2}] [expr {$vout_x + 0.3}] [expr {$vout_y2 - 0.2}] \
+    vout  m2 [expr {$core_x2 - 0.6}] [expr {$vout_y - 0.2}] [expr {$core_x2 - 0.1}] [expr {$vout_y + 0.2}] \
     gate  m2 [expr {$core_x2 - 0.6}] [expr {$gate_y - 0.2}] [expr {$core_x2 - 0.1}] [expr {$gate_y + 0.2}]]
 foreach {name layer x1 y1 x2 y2} $port_boxes {
     label_on $name $layer $x1 $y1 $x2 $y2
