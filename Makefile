@@ -58,20 +58,24 @@ window:
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# drawn core, from the device generators of the kit
+# drawn core and clock generator, from the device generators of the kit
 layout:
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cacfol_core.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cacfol_clockgen.tcl
 
-# Magic's netlist of the core with each device's fingers merged back, which
-# both sign-off configurations simulate
+# Magic's netlists with each device's fingers merged back, which the sign-off
+# configurations simulate
 extract: layout
 	signoff extract layout/extract.toml cacfol_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/cacfol_core.spice build/layout/cacfol_core.merged.spice
+	signoff extract layout/extract_clockgen.toml cacfol_clockgen
+	$(PYTHON) layout/merge_fingers.py build/extracted/cacfol_clockgen.spice build/layout/cacfol_clockgen.merged.spice
 
 # LU.b and wide-metal spacing by the project's own script, zero required
 rules: layout
 	$(PYTHON) layout/rules.py build/layout/cacfol_core.gds cacfol_core --require-zero
+	$(PYTHON) layout/rules.py build/layout/cacfol_clockgen.gds cacfol_clockgen --require-zero
 
 # picture of the drawn core for the documents
 layout-plot: layout

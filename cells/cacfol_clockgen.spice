@@ -62,13 +62,4 @@ xmh2p phi_h  h1    vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4   $ bottom plate and 
 xmh3n phi_hb phi_h vss vss sg13_lv_nmos w=3u  l=0.13u ng=1   $ falls after phi_h rises
 xmh3p phi_hb phi_h vdd vdd sg13_lv_pmos w=6u  l=0.13u ng=2   $ falls after phi_h rises
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-xcw_phi_t  phi_t  vss cparasitic c=20f              $ route to the core
-xcw_phi_tb phi_tb vss cparasitic c=20f              $ route to the core
-xcw_phi_h  phi_h  vss cparasitic c=20f              $ route to the core
-xcw_phi_hb phi_hb vss cparasitic c=20f              $ route to the core
-
 .ends cacfol_clockgen
