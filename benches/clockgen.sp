@@ -13,7 +13,7 @@ cacfol clock generator gap bench
 .param level  = 0.8
 
 * gaps are read at the fall of clk at 81.25 ns and its rise at 87.5 ns
-.csparam half      = {vdd / 2}
+.csparam half       = {vdd / 2}
 .csparam clock_fall = {6 * period + period / 2}
 .csparam clock_rise = {7 * period}
 
@@ -40,21 +40,23 @@ xhold  vhold vss                                          cacfol_hold_cap
 vlevel lvl   0    {level}
 rsrc   lvl   vin_sw 50
 
-* Phase routes to the bootstrap, an estimate until the top level is
-* extracted
+* Phase routes to the bootstrap and inside it. 20 fF each is an estimate
+* until the top level is extracted.
 xcw_phi_t  phi_t  vss cparasitic c=20f
 xcw_phi_tb phi_tb vss cparasitic c=20f
 xcw_phi_h  phi_h  vss cparasitic c=20f
 xcw_phi_hb phi_hb vss cparasitic c=20f
 
-.save v(clk) v(phi_t) v(phi_tb) v(phi_h) v(phi_hb) v(gate)
+.save v(phi_t) v(phi_h)
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
 .control
-tran 5p 95n 0 5p
+* The bootstrap has floating nodes while the supply is at 0 V, so the run
+* starts from 0 V everywhere instead of from an operating point.
+tran 5p 95n 0 5p uic
 
 * A failed meas keeps its old value, so every time starts from a value that
 * flags it. Both edges of a gap are searched from the same clock edge, so an

@@ -61,15 +61,10 @@ proc height {name} {
 # Stage table
 # ----------------------------------------------------------------------------
 
-# Stages stand left to right, NMOS in the upper row and PMOS in the lower.
-# A column holds one NMOS over one PMOS with a shared gate bar on the given
-# side. Roles name what the even and odd source/drain columns carry (out,
-# supply, or mid for the node between the series PMOS). The output leaves on
-# Metal2 at the drop side, and a phase also rises on Metal3 to the top edge.
-#
-# The two NOR halves are mirrored about the input buffer and the late-phase
-# inverters. The track buffers are placed in the order of the phase pins
-# (phi_t left of phi_tb), not mirrored, so the pins need no crossing.
+# A column is one NMOS over one PMOS with a shared gate bar. The even and odd
+# source/drain columns carry out, supply or mid (between the series PMOS).
+# The track buffers stand in the order of the phase pins rather than mirrored,
+# so that phi_t and phi_tb reach the top edge without crossing.
 
 #   stage   output  drop   riser   columns: gate  side   nmos  even   odd     pmos  even    odd
 set stage_table {
@@ -92,9 +87,6 @@ set stage_table {
 # ----------------------------------------------------------------------------
 # Horizontal placement
 # ----------------------------------------------------------------------------
-
-# A gate bar sits 0.5 um beside its column, with a via pad of 0.21 um half
-# width. A drop sits 0.6 um beyond the outermost bar or device edge.
 
 set stage_gap    1.2
 set riser_pitch  3.2
@@ -128,6 +120,7 @@ foreach {stage output drop riser columns} $stage_table {
         lappend entries [list $gate $side $nmos $n_even $n_odd $pmos $p_even $p_odd $column_left $column_right]
         set offset [expr {$high + $column_gap}]
     }
+    # output drop beyond the outer column
     if {$drop eq "left"} {
         set drop_at [expr {$low - $drop_offset}]
         set low [expr {$drop_at - 0.21}]
@@ -136,6 +129,7 @@ foreach {stage output drop riser columns} $stage_table {
         set high [expr {$drop_at + 0.21}]
     }
 
+    # phase lines kept a pin pitch apart
     set shift [expr {$x - $low}]
     if {$riser && $drop_at + $shift < $last_riser + $riser_pitch} {
         set shift [expr {$last_riser + $riser_pitch - $drop_at}]
@@ -165,8 +159,7 @@ proc gate_x {column} {
 # Channel tracks
 # ----------------------------------------------------------------------------
 
-# Every stage output that feeds a gate gets one Metal3 track in the channel
-# between the rows. Nets share a track where their runs keep 1 um apart.
+# one Metal3 track per gate net, shared where runs keep 1 um apart
 
 foreach stage $stages {
     set net $stage_output($stage)
@@ -206,10 +199,6 @@ set track_count [expr {[tcl::mathfunc::max {*}[lmap net $tracks {set track($net)
 # ----------------------------------------------------------------------------
 # Vertical floorplan
 # ----------------------------------------------------------------------------
-
-# vdd tap and strap at the bottom, the PMOS row with its top edges level,
-# the channel, the NMOS row with its bottom edges level, the vss tap and the
-# vss band that flanks the phase pins at the top edge.
 
 set tallest_p 0.0
 set tallest_n 0.0
@@ -367,9 +356,8 @@ foreach net $tracks {
 # vss band around the phase lines
 # ----------------------------------------------------------------------------
 
-# The vss band on Metal3 fills the top edge between the phase lines, so that
-# every phase line has vss beside it on its own level and the core's side of
-# the cell is shielded.
+# The band fills the top edge between the phase lines, so that each phase
+# has vss beside it on its own level, also on the side that faces the core.
 
 set edges [list 0.0]
 foreach x [lsort -real $risers] {
