@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 SIMDIR    = build/signoff/cacfol.sim
-EXTRACTED = build/layout/cacfol_core.merged.spice
+EXTRACTED = build/layout/cacfol.merged.spice
 
 .PHONY: test packages pytest signoff pending sfdr model-spectrum window layout extract rules layout-plot crossings \
         crossing-runs review-runs seed-runs level-runs datasheet-data iin-corners offset-seeds sfdr-frequency trackbw-plot spectrum-worst datasheet-tables clean
@@ -63,7 +63,7 @@ window:
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CELLS   = cacfol_core cacfol_bootstrap cacfol_clockgen
+CELLS   = cacfol_core cacfol_bootstrap cacfol_clockgen cacfol
 
 # drawn cells, from the device generators of the kit
 layout:
@@ -81,12 +81,14 @@ extract: layout
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/layout/$$cell.merged.spice; \
 	done
 
-# LU.b and wide-metal spacing by the project's own script, zero required
+# LU.b and wide-metal spacing by the project's own script on the top level,
+# which holds every drawn cell, zero required
 rules: layout
-	$(PYTHON) layout/rules.py build/layout/cacfol_core.gds cacfol_core --require-zero
+	$(PYTHON) layout/rules.py build/layout/cacfol.gds cacfol --require-zero
 
-# picture of the drawn core for the documents
+# pictures of the drawn top level and core for the documents
 layout-plot: layout
+	$(PYTHON) layout/plot.py --width 900 build/layout/cacfol.gds cacfol doc/layout_top.png
 	$(PYTHON) layout/plot.py build/layout/cacfol_core.gds cacfol_core doc/layout_core.png
 
 # ----------------------------------------------------------------------------

@@ -17,9 +17,9 @@ cacfol offset bench
 bsrc   src  0    v = v(lvl)
 .include $ROOT/benches/drive.inc
 
-* the core is simulated from its extraction, which names the replica's node
-* xbias_vtop
-.save v(vdd) v(vin) v(xdut.xcore.xbias_vtop)
+* the top level is simulated from its flat extraction, which names the
+* replica's node xcore_xbias_vtop
+.save v(vdd) v(vin) v(xdut.xcore_xbias_vtop)
 
 * ----------------------------------------------------------------------------
 * Run
@@ -37,7 +37,7 @@ meas tran track_start when v(xdut.phi_t)=$half rise=last
 let sample_time = track_start - 0.5n
 set sample_time = "$&sample_time"
 meas tran held find v(vhold) at=$sample_time
-meas tran replica find v(xdut.xcore.xbias_vtop) at=$sample_time
+meas tran replica find v(xdut.xcore_xbias_vtop) at=$sample_time
 meas tran input find v(vin) at=$sample_time
 let offset_mv = 1e3 * (held - replica)
 let shift_mv = 1e3 * (held - input)

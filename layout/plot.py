@@ -56,8 +56,8 @@ def main():
     box = layout.cell(options.cell).dbbox()
     height = max(1, int(options.width * box.height() / box.width()))
     view.save_image(options.png, options.width, height)
-    print(f"core_width_um = {box.width():.2f}")
-    print(f"core_height_um = {box.height():.2f}")
+    print(f"width_um = {box.width():.2f}")
+    print(f"height_um = {box.height():.2f}")
 
 
 if __name__ == "__main__":
