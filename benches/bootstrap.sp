@@ -44,12 +44,16 @@ xsw     vin_sw vhold gate vss                      cacfol_switch
 xhold   vhold vss                                  cacfol_hold_cap
 xquant  vhold vss cap_cmim w=8.2u l=8.2u
 
-* Phase lines from the clock generator below, an estimate until the top
-* level is extracted
-xcw_phi_t  phi_t  vss cparasitic c=10f
-xcw_phi_tb phi_tb vss cparasitic c=10f
-xcw_phi_h  phi_h  vss cparasitic c=10f
-xcw_phi_hb phi_hb vss cparasitic c=10f
+* Wiring outside the bootstrap: each net's total in the top level's
+* extraction less the bootstrap's own (make extract, then layout/net_caps.py
+* on cacfol.merged.spice and cacfol_bootstrap.merged.spice, layout of commit
+* aac7a99). vin_sw carries the core's vout wiring, gate the gate line.
+xcw_phi_t  phi_t  vss cparasitic c=24.8f
+xcw_phi_tb phi_tb vss cparasitic c=10.5f
+xcw_phi_h  phi_h  vss cparasitic c=27.7f
+xcw_phi_hb phi_hb vss cparasitic c=7.4f
+xcw_vin_sw vin_sw vss cparasitic c=118.8f
+xcw_gate   gate   vss cparasitic c=9.4f
 
 .save v(vdd) v(vss) v(vin_sw) v(gate) v(vhold) v(phi_t) v(phi_tb) v(phi_h) v(phi_hb)
 .save v(xboot.boost) v(xboot.boostb) v(xboot.bot) v(xboot.enable) v(xboot.enb) v(xboot.enmid) v(xboot.gtop) v(xboot.mid) v(xboot.tbd) v(xboot.tbn) v(xboot.top) v(xboot.vclamp)

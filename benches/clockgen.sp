@@ -40,12 +40,14 @@ xhold  vhold vss                                          cacfol_hold_cap
 vlevel lvl   0    {level}
 rsrc   lvl   vin_sw 50
 
-* Phase routes to the bootstrap and inside it. 20 fF each is an estimate
-* until the top level is extracted.
-xcw_phi_t  phi_t  vss cparasitic c=20f
-xcw_phi_tb phi_tb vss cparasitic c=20f
-xcw_phi_h  phi_h  vss cparasitic c=20f
-xcw_phi_hb phi_hb vss cparasitic c=20f
+* Phase wiring outside the clock generator: each net's total in the top
+* level's extraction less the clock generator's own (make extract, then
+* layout/net_caps.py on cacfol.merged.spice and cacfol_clockgen.merged.spice,
+* layout of commit aac7a99)
+xcw_phi_t  phi_t  vss cparasitic c=38.0f
+xcw_phi_tb phi_tb vss cparasitic c=23.7f
+xcw_phi_h  phi_h  vss cparasitic c=28.8f
+xcw_phi_hb phi_hb vss cparasitic c=10.7f
 
 .save v(phi_t) v(phi_h)
 
