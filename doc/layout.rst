@@ -1,25 +1,44 @@
-Cacfol core layout
-==================
+Cacfol layout
+=============
 
 1 Design
 --------
 
-The core (bias, buffer, switch and hold capacitor) is drawn by one Magic Tcl
-script, ``layout/cacfol_core.tcl``, from the PDK's device generators. There is
-no router: every wire is a rectangle or path that the script places. The
-device sizes stand in three tables at the top of the script (MOS, rppd and
-cap_cmim), copied from the schematic, and the placement follows from them.
-``make layout`` writes ``build/layout/cacfol_core.gds`` in about 1.5 s. No GDS
-or extraction output is committed.
+The track-and-hold is drawn as three leaf cells and a top cell. The core
+(bias, buffer, switch and hold capacitor), the bootstrap and the clock
+generator are each drawn by a Magic Tcl script of their own
+(``layout/cacfol_core.tcl``, ``layout/cacfol_bootstrap.tcl`` and
+``layout/cacfol_clockgen.tcl``) from the PDK's device generators, with the
+few drawing helpers of ``layout/draw.tcl``. The top cell ``cacfol`` is
+assembled by ``layout/cacfol.tcl``, which places the three cells and draws
+the lines between them. There is no router: every wire is a rectangle or
+path that a script places. Device sizes stand in tables at the top of each
+leaf script, copied from the schematic. ``make layout`` writes the four GDS
+files into ``build/layout`` in a few seconds. No GDS or extraction output is
+committed.
+
+.. image:: layout_top.png
+
+The picture is made by ``make layout-plot`` from the built GDS. The core is
+at the left, the bootstrap at the right with its boost capacitor nearest the
+switch, and the clock generator below the bootstrap. The sizes are given in
+the following table (signoff's area figures, layout of commit 898feac).
+
+==================  ================  =========
+Cell                Size (um)         Area (um2)
+==================  ================  =========
+cacfol_core         151.0 x 144.8     21,865
+cacfol_bootstrap    136.4 x 80.4      10,962
+cacfol_clockgen     52.8 x 22.5       1,189
+cacfol (top)        294.9 x 144.8     42,696
+==================  ================  =========
 
 .. image:: layout_core.png
 
-The picture is made by ``make layout-plot`` from the built GDS. The core is
-151.0 by 144.8 um, and signoff gives an area of 21,865 um2 (layout of commit
-c1d518e).
+The drawn core alone, from the same target.
 
-2 Floorplan
------------
+2 Core floorplan
+----------------
 
 The capacitors take the top and bottom rows. The bottom row holds the
 reference loop capacitor Ci, the vbn and vcn bypasses and the replica filter.
@@ -54,7 +73,60 @@ Every N+ area outside a well lies within 20 um of a p-tap (LU.b). The rppd
 segments are drawn with ``bar 0 guard 0``, and EXTBlock is added as a mask
 hint because Magic leaves it out of its GDS. Tap strips are 1 um wide.
 
-3 Checks
+The switch's gate, vout and the vdd and vss straps leave the core at its
+right edge, where the top cell picks them up: the gate and vout on Metal2,
+3.8 um apart, and the supplies on 2 um Metal3 straps.
+
+3 Bootstrap
+-----------
+
+The bootstrap's NMOS devices form one band along the bottom inside a single
+p-tap ring, with the charge pump, the bottom-plate clamp and the small
+capacitors (xcba, xcbb, xcenmid, xcmid, xcgtop) on the vss side. Above the
+band lies a routing channel with one Metal4 track for each net, reached by
+Metal3 risers, and above the channel three n-wells: xmtop's on the top plate,
+xmpin's on vin_sw and the others' on vdd. A vss track in the channel
+separates vin_sw from the phase tracks. The boost capacitor is a 2 x 2 array
+of equal 20.4 um cap_cmim units at the upper left, on the side that faces the
+core's switch, and its plate tabs come straight down into the channel, so
+that the gate and top-plate lines stay short and low, away from vhold. The
+gate and vin_sw pins are on Metal2 at the left edge, the four phase pins on
+Metal3 at the bottom edge and the supply straps on Metal3 at the left edge.
+xmdn's gate joins phi_h by one wire of its own. The only size change is
+xmdn's finger, rounded to 4.67 um (28.02 um in all).
+
+4 Clock generator
+-----------------
+
+The clock generator is one row of PMOS devices over one row of NMOS devices,
+with the vdd tap and strap along the bottom, a routing channel between the
+rows and the vss tap and a 2 um vss band on Metal3 along the top edge. The
+two NOR halves are mirrored about the input buffer and the late-phase
+inverters, and each final phase buffer sits under its own pin. The four
+phase pins leave at the top edge on Metal3 with the vss band around them at
+0.6 um, and clk leaves at the right edge. No device size changed.
+
+5 Top level
+-----------
+
+``layout/cacfol.tcl`` reads the three GDS files back read-only, so they are
+written out unchanged, and places them as instances xcore, xboot and xclk,
+the names of the schematic. The core sits at the origin. The bootstrap
+stands to its right, raised until its gate pin is level with the core's, so
+that the gate line is one straight Metal2 run of 36 um from the switch's
+gate bar. vout leaves the core 3.8 um below it and steps down to vin_sw
+outside the core's outline. The clock generator sits below the bootstrap
+with its left edge in line, and its four phase lines rise to the
+bootstrap's pins on one Metal3 track each, the leftmost phase on the highest
+track, so that no two lines cross. vdd and vss run on two Metal4 spines in
+the 7 um gap between the core and the other cells, and every cell's Metal3
+strap reaches its spine under the other spine. The ports are labelled on
+patches of the top cell's own metal over the cells' pins, and the inner nets
+vout, gate and the four phases are labelled so that testbenches can probe
+them. The script finds every pin by its label in the placed cell, so the
+placement follows when a leaf changes.
+
+6 Checks
 --------
 
 The checks of the drawn core, from ``signoff run signoff/core.toml`` in the
@@ -70,7 +142,7 @@ Layout fault                a dropped p-tap ring around the switch fails DRC
                             on LU.b, with LVS still matching
 ==========================  =================================================
 
-4 Extraction
+7 Extraction
 ------------
 
 Magic extracts one device a finger: 298 devices for the core. ``make
