@@ -9,22 +9,30 @@ cap_cmim hold capacitor. A cascode mirror biases the buffer from a reference
 current, and an inverter-based clock generator turns the bench clock into
 non-overlapping track and hold phases. The product has no logic and no trim.
 
-The core (bias, buffer, switch and hold capacitor) is drawn and extracted.
-The bootstrap and the clock generator beside it are schematics.
+Every block is drawn. The core (bias, buffer, switch and hold capacitor), the
+bootstrap and the clock generator are leaf cells, each drawn by a Magic
+script of its own, and the top cell places them and draws the lines between
+them. Every whole-circuit figure comes from the extraction of the top cell.
 
 ```
-            vcm (input level for the driver)
-             ^
-   +---------|------------------ cacfol_core (drawn) -------------------+
-   |         |                                                           |
-   | iref ->[ bias ]--vbn,vcn-----+                                      |
-   |                              |                                      |
-   | vin --50R-->[ fvf: M1 gate=well ]--vout-->[ switch ]--vhold--+-----------> quantizer
-   |                                     |         ^ gate          |     |
-   |                                     |         |        [ hold_cap 2 pF ]
-   +-------------------------------------|---------|-----------------+
-                                         v         |
-   clk -->[ clockgen ]--phases-->[ bootstrap ]-----+
+ +============================ cacfol (drawn top cell) =============================+
+ |                                                                                   |
+ |  +------------------ cacfol_core (drawn) ---------------------------------+       |
+ |  |                                                                        |       |
+ |  |  iref ->[ bias ]--vbn,vcn--+                                           |       |
+ |  |             | vcm          |                                           |       |
+vin --50R-->[ fvf: M1 gate=well ]--vout--+--[ switch ]--vhold-----------------------> quantizer
+ |  |                                    |       |gate  [ hold_cap 2 pF ]            |
+ |  +------------------------------------|-------|---------------------------+       |
+ |                                       |vin_sw |gate                               |
+ |                              +--------v-------+--------+                          |
+ |                              | cacfol_bootstrap (drawn) |                          |
+ |                              +------------^-------------+                          |
+ |                                           | phi_t phi_tb phi_h phi_hb             |
+ |                              +------------+-------------+                          |
+clk --------------------------->| cacfol_clockgen (drawn)  |                          |
+ |                              +--------------------------+                          |
+ +===================================================================================+
 ```
 
 ## 1 Results
@@ -98,20 +106,21 @@ them with their ports.
 
 | block | ports | content |
 |---|---|---|
-| cacfol | vdd vss vin vhold clk iref vcm | core, bootstrap and clock generator |
-| cacfol_core | vdd vss vin vhold iref vcm vout gate | bias, buffer, switch, hold capacitor; the drawn unit |
+| cacfol | vdd vss vin vhold clk iref vcm | core, bootstrap and clock generator; the drawn top cell |
+| cacfol_core | vdd vss vin vhold iref vcm vout gate | bias, buffer, switch, hold capacitor; drawn |
 | cacfol_bias | vdd vss iref vbn vcn vcm vbn_drive | cascode mirror, vcm replica of M1; vbn_drive is the reference follower's output, joined to vbn in the core |
 | cacfol_fvf | vdd vss vin vout x g2 vbn vcn | gate-body driven level-shifted FVF |
 | cacfol_fvf_source_tied | vdd vss vin vout x g2 vbn vcn | the same buffer with M1's well on vout, for comparison only |
 | cacfol_switch | d s g vss | sampling switch |
-| cacfol_bootstrap | vdd vss vin_sw gate phi_t phi_tb phi_h phi_hb | boost capacitor and gate drive |
+| cacfol_bootstrap | vdd vss vin_sw gate phi_t phi_tb phi_h phi_hb | boost capacitor and gate drive; drawn |
 | cacfol_hold_cap | top vss | 2 pF of cap_cmim, four units |
-| cacfol_clockgen | vdd vss clk phi_t phi_tb phi_h phi_hb | non-overlapping phases |
+| cacfol_clockgen | vdd vss clk phi_t phi_tb phi_h phi_hb | non-overlapping phases; drawn |
 
 The input is driven at the vcm level that the bias block gives. clk high is
 track, and the switch opens on its falling edge. Held samples are read 0.5 ns
-before each track phase begins. The core is drawn by `layout/cacfol_core.tcl`
-from the PDK's Magic device generators.
+before each track phase begins. Each drawn cell has a Magic script of its
+own under `layout/` that draws it from the PDK's device generators, and
+`layout/cacfol.tcl` places the three leaf cells in the top cell.
 
 ## 3 Tools
 
@@ -125,13 +134,16 @@ failed stands in `signoff/pending`.
 ## 4 Commands
 
 The main job runs the held-sample spectrum at the typical corner, prints SFDR
-and SNDR, and writes the spectrum to `doc/spectrum_tt.png`:
+and SNDR, and writes the spectrum to `doc/spectrum_tt.png`. On a fresh clone
+it first installs the Python packages of `requirements.txt`, draws every
+cell and extracts it:
 
     make sfdr
 
-The tests, as CI runs them (pytest on the measurement and layout scripts, the
-pending list, the layout and its finger-merged extraction, the project's rule
-counts, then `signoff run` on every configuration in `signoff/`):
+The tests, as CI runs them (the Python packages, pytest on the measurement
+and layout scripts, the pending list, the layout and its finger-merged
+extraction, then `signoff run` on every configuration in `signoff/`, which
+also counts the project's layout rules):
 
     make test
 
@@ -146,16 +158,17 @@ Other targets are given in the following table.
 
 | target | what it does |
 |---|---|
-| `make layout` | draws the core into `build/layout/cacfol_core.gds` |
-| `make extract` | extracts the core and merges its fingers into `build/layout/cacfol_core.merged.spice` |
-| `make rules` | counts LU.b and wide-metal spacing violations of the built core, zero required |
-| `make layout-plot` | writes `doc/layout_core.png` |
+| `make layout` | draws the core, the bootstrap, the clock generator and the top cell into `build/layout/` |
+| `make extract` | extracts every drawn cell and merges its fingers into `build/layout/CELL.merged.spice` |
+| `make rules` | counts LU.b and wide-metal spacing violations of the top cell, zero required (CI counts them as rows of `signoff/cacfol.toml`) |
+| `make layout-plot` | writes `doc/layout_top.png` and `doc/layout_core.png` |
 | `make crossings` | runs the crossing cases outside CI (about 32 CPU-minutes) |
 | `make window` | the buffer's headroom window at ff_hot and ss_cold |
+| `make review-runs` | sfdr over 8 seeds at ss_hot and at ff_hot with 1.08 V, settle over 8 seeds at ss_cold and ss_bcs_cold, sfdr at ff_wcs_hot with 1.32 and 1.08 V, noise at ss_bcs_hot and ff_hot_low, and held SFDR against the input level at ss_hot and ff_hot_low (`build/review/`, about 150 CPU-minutes) |
 | `make model-spectrum CORNER=ss_hot` | fits the model at one corner and writes its 4096-sample spectrum (`doc/model_spectrum_ss_hot.png`) |
 | `make datasheet-tables RUN_DIR=... RUN_NAME=...` | writes the datasheet's row tables and `doc/sfdr_corner.png` from a whole signoff run |
-| `make iin-corners` | input and substrate current at three swing points, with vcm and offset, at the five corners (`build/datasheet/iin.txt`) |
-| `make offset-seeds` | held offset over 30 fixed mismatch seeds at tt, with mean and sigma (`build/datasheet/offset.txt`, about 60 CPU-minutes) |
+| `make iin-corners` | input and substrate current at three swing points, with vcm, the output level, vhold - vin and offset, at the five corners (`build/datasheet/iin.txt`) |
+| `make offset-seeds` | held offset, output level and vhold - vin over 30 fixed mismatch seeds at tt, with mean and sigma (`build/datasheet/offset.txt`, about 60 CPU-minutes) |
 | `make sfdr-frequency` | held SFDR at tt for tones in bins 5, 15, 29, 45 and 59 of 128 (`build/datasheet/sfdr_frequency.txt`, `doc/sfdr_frequency.png`) |
 | `make trackbw-plot` | track-mode response at tt (`doc/trackbw.png`) |
 | `make spectrum-worst` | held spectrum at ss_hot (`doc/spectrum_ss_hot.png`) |
