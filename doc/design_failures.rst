@@ -395,3 +395,58 @@ its fix. All runs were schematic simulations in ngspice.
    because P's linear share at a tone level has no delay while Av's has.
    In the circuit the static error acts on the delayed signal, so P now takes
    the same late input as the gain.
+
+5 Drawn bootstrap, clock generator and top level
+------------------------------------------------
+
+5.1 Metal2 notches beside the bootstrap's vdd via stacks
+   The first build of the bootstrap failed DRC on M2.b with a 0.2 um Metal2
+   space at (89.355, 44.2). Via stacks placed every 4 um on the vdd ring
+   left notches beside the PMOS source combs. Stacks now stand only at the
+   ring's corners, and Via2 lands straight on the vdd source combs.
+
+5.2 Risers one pitch apart taken as crossing
+   The bootstrap script's riser allocator compared riser positions exactly
+   and refused two risers one pitch apart, because of floating-point
+   rounding. The comparison now allows 0.01 um.
+
+5.3 No operating point in the clock generator's bench
+   With the supply ramp starting at 0 V the bootstrap that loads the
+   generator leaves floating nodes, so ngspice fell back to a transient
+   operating point. The bench now starts from 0 V with uic, and the ff_cold
+   gaps did not change.
+
+5.4 Slow tail of the held value at ss with bcs passives and -40 C
+   Over 8 fixed seeds the settling error at this crossing reached 0.1243 %
+   (seed 6), and three seeds exceeded 0.1 % (make review-runs on commit
+   da4d9c9, extracted core). The held samples after the step on seed 3 read
+   -0.103, -0.017, +0.004, +0.005 and +0.002 % of the step, so the error is
+   a tail over about five periods, not the loop's settling. The step moves
+   d1 by 17 mV, which kicks vcn by -1.07 mV through the gate-drain
+   capacitance of the 300 um sink cascode and vbn by +0.48 mV, and both
+   recover over about 40 ns, the reference loop with an overshoot. The sink
+   current follows them and moves vout by 0.11 mV. With wcs passives at
+   ss_cold the tail is smaller and has no overshoot (worst seed 0.0858 %).
+   Not mended: a larger vcn bypass or a stiffer vcn source would cut the
+   kick or its recovery time, and is left open in ``signoff/pending``.
+
+5.5 Held SFDR under mismatch at ff, 85 C and 1.08 V
+   One of 8 fixed seeds gave 59.47 dB of held SFDR, with HD2 as the
+   largest spur, against 62.07 dB for the nominal run (make review-runs on
+   commit da4d9c9). The cause is M1's headroom at the bottom of the swing,
+   as for buffer_static_hd2_low_supply. Not mended, and left open in
+   ``signoff/pending``.
+
+5.6 Top-level placement lost its selection
+   The first top-level script left the bootstrap at the bottom edge, where
+   it overlapped the clock generator, and LVS then shorted vdd to vss and
+   clk. The move that raises the bootstrap was given its target through a
+   procedure that cleared the selection before the move ran. The target is
+   now computed first.
+
+5.7 Labels looked up in read-only cells
+   Loading each read-only leaf cell and searching it for a label returned
+   the box of an earlier search for two of the three cells. The top script
+   now finds every pin by its path from the top cell (xboot/gate), after
+   the cells are placed.
+
