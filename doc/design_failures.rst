@@ -422,9 +422,11 @@ its fix. All runs were schematic simulations in ngspice.
    da4d9c9, extracted core). The held samples after the step on seed 3 read
    -0.103, -0.017, +0.004, +0.005 and +0.002 % of the step, so the error is
    a tail over about five periods, not the loop's settling. The step moves
-   d1 by 17 mV, which kicks vcn by -1.07 mV through the gate-drain
-   capacitance of the 300 um sink cascode and vbn by +0.48 mV, and both
-   recover over about 40 ns, the reference loop with an overshoot. The sink
+   d1 by 17 mV, and vcn moves by -1.07 mV and vbn by +0.48 mV. By hand,
+   about 90 fF of gate-drain capacitance of the 300 um sink cascode on the
+   1.35 pF of the vcn bypass gives 1.1 mV, so that coupling is the likely
+   path; it was not isolated in a run. Both nodes recover over about 40 ns,
+   vbn through the reference loop with an overshoot. The sink
    current follows them and moves vout by 0.11 mV. With wcs passives at
    ss_cold the tail is smaller and has no overshoot (worst seed 0.0858 %).
    Not mended: a larger vcn bypass or a stiffer vcn source would cut the
