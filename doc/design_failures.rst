@@ -452,3 +452,16 @@ its fix. All runs were schematic simulations in ngspice.
    now finds every pin by its path from the top cell (xboot/gate), after
    the cells are placed.
 
+5.8 Buffer window closed by wcs resistors at ff and 1.08 V
+   Held SFDR at ff, 85 C and 1.08 V with wcs passives was 48.02 dB
+   (HD2 -48.02 dBc), against 62.07 dB with bcs passives at the same point and
+   64.44 dB with wcs passives at 1.32 V (make review-runs on commit da4d9c9,
+   extracted core). The window bench at that crossing gives Vtop 0.463 V
+   against 0.386 V with bcs passives, and 0.156 V of drain-source voltage on
+   M1 at the bottom of the swing against 0.224 V. Vtop is the 50 uA reference
+   current scaled through the rppd resistor xrtop, so it follows the
+   resistor corner while M2's gate voltage, which sets the other side of the
+   window, follows the transistors. Not mended: the window needs a Vtop that
+   does not ride on the resistor corner, or more supply. The case is left
+   open in ``signoff/pending``.
+
