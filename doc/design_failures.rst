@@ -458,8 +458,8 @@ its fix. All runs were schematic simulations in ngspice.
    64.44 dB with wcs passives at 1.32 V (make review-runs on commit da4d9c9,
    extracted core). The window bench at that crossing gives Vtop 0.463 V
    against 0.386 V with bcs passives, and 0.156 V of drain-source voltage on
-   M1 at the bottom of the swing against 0.224 V. Vtop is the 50 uA reference
-   current scaled through the rppd resistor xrtop, so it follows the
+   M1 at the bottom of the swing against 0.224 V. Vtop is 12.5 uA, copied from
+   the reference, in the rppd resistor xrtop, so it follows the
    resistor corner while M2's gate voltage, which sets the other side of the
    window, follows the transistors. Not mended: the window needs a Vtop that
    does not ride on the resistor corner, or more supply. The case is left
