@@ -11,7 +11,7 @@ cacfol offset bench
 * ----------------------------------------------------------------------------
 
 .param ramp       = 20n
-.param hold_at    = 1.0u
+.param hold_at    = 0.9u
 .param clock_stop = 1
 
 bsrc   src  0    v = v(lvl)
@@ -28,9 +28,9 @@ bsrc   src  0    v = v(lvl)
 .control
 * the replica predicts the buffer output at V(vtop), so the held value is
 * compared with it 0.5 ns before the last track phase starts
-tran 10p 1.25u 0 10p
+tran 10p 1.15u 0 10p
 source $ROOT/benches/guard.ngs
-meas tran vsupply find v(vdd) at=1.24u
+meas tran vsupply find v(vdd) at=1.14u
 let half = vsupply / 2
 set half = "$&half"
 meas tran track_start when v(xdut.phi_t)=$half rise=last

@@ -11,7 +11,7 @@ cacfol power bench
 * ----------------------------------------------------------------------------
 
 .param ramp       = 20n
-.param hold_at    = 1.0u
+.param hold_at    = 0.9u
 .param clock_stop = 1
 .param fin        = 36.875e6
 
@@ -25,11 +25,11 @@ bsrc   src  0    v = v(lvl) + 0.1 * sin(2 * pi * {fin} * time)
 * ----------------------------------------------------------------------------
 
 .control
-* the level is held at 1 us, then the mean over 16 periods
-tran 10p 1.25u 0 10p
+* the level is held at 0.9 us, then the mean over 8 periods
+tran 10p 1.05u 0 10p
 source $ROOT/benches/guard.ngs
-meas tran isupply avg i(vdd) from=1.05u to=1.25u
-meas tran vsupply avg v(vdd) from=1.05u to=1.25u
+meas tran isupply avg i(vdd) from=0.95u to=1.05u
+meas tran vsupply avg v(vdd) from=0.95u to=1.05u
 
 * a source current of the wrong sign would read as negative power, so none is printed
 if isupply < 0

@@ -12,7 +12,7 @@ cacfol sfdr bench
 
 * the supply and reference ramp together so that the bootstrap sees its worst start
 .param ramp       = 50n
-.param hold_at    = 1.0u
+.param hold_at    = 0.9u
 .param clock_stop = 1
 .param fin        = 36.875e6
 .param amp        = 0.1
@@ -32,8 +32,8 @@ bsrc   src  0    v = v(lvl) + {amp} * sin(2 * pi * {fin} * time)
 * ----------------------------------------------------------------------------
 
 .control
-* 1 us of start-up, then 128 clock periods
-tran 10p 2.6635u 0 10p
+* 0.9 us of start-up, then 128 clock periods
+tran 10p 2.5635u 0 10p
 source $ROOT/benches/guard.ngs
 wrdata sfdr.dat v(vhold) v(xdut.phi_t)
 

@@ -10,12 +10,12 @@ cacfol trackbw bench
 * Stimulus
 * ----------------------------------------------------------------------------
 
-* 80 clock periods start the bias and charge the boost capacitor, then clk
+* 72 clock periods start the bias and charge the boost capacitor, then clk
 * stays high in track. The gate switches over just after a rising edge, where
 * both inputs are at vdd.
 .param ramp       = 20n
-.param hold_at    = 1.0u
-.param clock_stop = 1.05006u
+.param hold_at    = 0.9u
+.param clock_stop = 0.95006u
 
 * 3 mV tones on 10 MHz multiples, so that 100 ns holds whole cycles of each
 blevel t0   0    v = v(lvl)
@@ -40,7 +40,7 @@ vt12   src  t11  sin(0 3m 1600e6)
 * ----------------------------------------------------------------------------
 
 .control
-tran 10p 1.18u 0 10p
+tran 10p 1.08u 0 10p
 source $ROOT/benches/guard.ngs
 wrdata trackbw.dat v(src) v(vhold)
 .endc

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# edges.py    rising threshold crossings by linear interpolation
+# edges.py    threshold crossings by linear interpolation
 # ----------------------------------------------------------------------------
 
 import numpy as np
@@ -11,3 +11,7 @@ def rising_edges(time, signal, threshold):
     index = np.nonzero(below & above)[0]
     fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def falling_edges(time, signal, threshold):
+    return rising_edges(time, -signal, -threshold)

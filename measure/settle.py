@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from measure.cli import MeasureError, Parser, clock_threshold, number_list, run
+from measure.edges import falling_edges, rising_edges
 from measure.held import read_held
 from measure.waveform import read_wrdata
 from measure.worst import worst
@@ -48,11 +49,39 @@ def step_errors(time, vhold, phi_t, steps, threshold, before):
     return np.array(sizes), np.array(errors)
 
 
+def feedthrough(time, vhold, vout, phi_t, steps, threshold, before, after):
+    opens = falling_edges(time, phi_t, threshold)
+    closes = rising_edges(time, phi_t, threshold)
+    ratios = []
+
+    for step in steps:
+        earlier = opens[opens < step]
+        later = closes[closes > step]
+        if earlier.size == 0 or later.size == 0:
+            raise MeasureError(f"no whole hold phase around the step at {step:g} s")
+        start = earlier[-1] + after
+        stop = later[0] - before
+        if not start < step < stop:
+            raise MeasureError(f"step at {step:g} s lies outside its hold window")
+
+        moved = np.interp([start, stop], time, vout)
+        leaked = np.interp([start, stop], time, vhold)
+        swing = moved[1] - moved[0]
+        if abs(swing) < 0.02:
+            raise MeasureError(f"vout moves only {swing * 1e3:.1f} mV in the hold phase "
+                               f"of the step at {step:g} s")
+        ratios.append(abs(leaked[1] - leaked[0]) / abs(swing) * 100)
+
+    return np.array(ratios)
+
+
 def measure(arguments):
     parser = Parser(prog="measure.settle")
     parser.add_argument("--steps", type=number_list, required=True)
     parser.add_argument("--before", type=float, default=0.5e-9)
+    parser.add_argument("--after", type=float, default=1e-9)
     parser.add_argument("--threshold", type=float)
+    parser.add_argument("--vout")
     parser.add_argument("file")
     options = parser.parse_args(arguments)
     if np.any(np.diff(options.steps) <= 0):
@@ -65,7 +94,19 @@ def measure(arguments):
 
     for step, size, error in zip(options.steps, sizes, errors):
         print(f"step at {step:.4e} s  {size * 1e3:+8.2f} mV  error {error:.4f} %", file=sys.stderr)
-    return {"error_pct": error_pct}
+    figures = {"error_pct": error_pct}
+
+    # vout comes from a second wrdata file of the same run
+    if options.vout is not None:
+        out_time, vout, out_phi_t = read_wrdata(options.vout)
+        if out_time.size != time.size or np.any(out_time != time) or np.any(out_phi_t != phi_t):
+            raise MeasureError(f"{options.vout} is not a record of the same run")
+        ratios = feedthrough(time, vhold, vout, phi_t, options.steps, threshold,
+                             options.before, options.after)
+        for step, ratio in zip(options.steps, ratios):
+            print(f"step at {step:.4e} s  feedthrough {ratio:.4f} %", file=sys.stderr)
+        figures["feedthrough_pct"] = worst(ratios)[1]
+    return figures
 
 
 if __name__ == "__main__":

@@ -4,13 +4,9 @@
 
 import numpy as np
 
-from measure.edges import rising_edges
+from measure.edges import falling_edges, rising_edges
 from measure.held import read_held
 from model.parameters import ModelError
-
-
-def falling_edges(time, signal, threshold):
-    return rising_edges(time, -signal, -threshold)
 
 
 def held_record(time, vhold, input_level, phi_t, threshold, before=0.5e-9):

@@ -31,3 +31,34 @@ def test_undecided_step_fails(run_measure, case, steps, message):
     assert result.returncode != 0
     assert result.figures == {}
     assert message in result.stderr
+
+
+# vhold moves by 0.5 and 0.3 % of vout's step in hold in the first case, and
+# by the reverse in the second
+@pytest.mark.parametrize("case", ["feed_rise", "feed_fall"])
+def test_worst_feedthrough(run_measure, case):
+    result = run_measure("settle", "--steps", "34e-9,134e-9", "--vout", f"{case}_vout.dat",
+                         f"{case}.dat", folder=CASES)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["feedthrough_pct"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_feedthrough_window_starts_after_the_switch_opens(run_measure):
+    result = run_measure("settle", "--steps", "34e-9,134e-9", "--after", "3e-9",
+                         "--vout", "feed_rise_vout.dat", "feed_rise.dat", folder=CASES)
+    assert result.returncode != 0
+    assert "hold window" in result.stderr
+
+
+@pytest.mark.parametrize("vout, message", [
+    ("missing_vout.dat", "cannot read"),
+    ("feed_garbled_vout.dat", "not a number"),
+    ("settle_rise.dat", "same run"),
+    ("feed_rise.dat", "vout moves only"),
+])
+def test_undecided_feedthrough_fails(run_measure, vout, message):
+    result = run_measure("settle", "--steps", "34e-9,134e-9", "--vout", vout, "feed_rise.dat",
+                         folder=CASES)
+    assert result.returncode != 0
+    assert result.figures == {}
+    assert message in result.stderr

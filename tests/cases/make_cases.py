@@ -164,6 +164,42 @@ def settle_case(name, levels, step_periods, errors_pct, periods, rng, header=Fal
 
 
 # ----------------------------------------------------------------------------
+# Hold-mode feedthrough of vout steps
+# ----------------------------------------------------------------------------
+
+FEED_STEP = 0.1e-9
+
+
+def feedthrough_case(name, levels, step_periods, leaks_pct, periods):
+    # vhold follows vout in track and a fixed fraction of its move in hold
+    time = np.arange(0, periods * PERIOD, 100e-12)
+    offset = np.mod(time, PERIOD)
+    phi_t = clock_level(offset)
+
+    vout = np.full(time.size, levels[0])
+    for number, period in enumerate(step_periods):
+        moment = period * PERIOD + STEP_IN_PERIOD
+        ramp = np.clip((time - moment) / FEED_STEP, 0, 1)
+        vout += (levels[number + 1] - levels[number]) * ramp
+
+    vhold = np.empty(time.size)
+    held, opened_at, leak = levels[0], levels[0], 0.0
+    for index, moment in enumerate(time):
+        in_track = SWITCH_ON <= offset[index] < SWITCH_OFF
+        if in_track:
+            held = vout[index]
+            opened_at = vout[index]
+            passed = [step for step in step_periods if step * PERIOD + STEP_IN_PERIOD < moment]
+            leak = leaks_pct[len(passed)] / 100 if len(passed) < len(leaks_pct) else 0.0
+            vhold[index] = held
+        else:
+            vhold[index] = held + leak * (vout[index] - opened_at)
+
+    write(name + ".dat", time, vhold, phi_t)
+    write(name + "_vout.dat", time, vout, phi_t)
+
+
+# ----------------------------------------------------------------------------
 # Clock edges and broken records
 # ----------------------------------------------------------------------------
 
@@ -237,6 +273,12 @@ def main():
 
     edges_case("edges.dat")
     broken_cases()
+
+    feedthrough_case("feed_rise", [0.45, 0.65, 0.45], [2, 10], [0.5, 0.3], 18)
+    feedthrough_case("feed_fall", [0.45, 0.65, 0.45], [2, 10], [0.3, 0.5], 18)
+    lines = (HERE / "feed_rise_vout.dat").read_text().splitlines(keepends=True)
+    lines[900] = lines[900].replace("e-01", "e-0l", 1)
+    (HERE / "feed_garbled_vout.dat").write_text("".join(lines))
 
 
 if __name__ == "__main__":
