@@ -1,6 +1,6 @@
 cacfol model transfer bench
 * ----------------------------------------------------------------------------
-* model_transfer.sp    held samples of a sweep, three tones and steps
+* model_transfer.sp    held samples of a sine, a sweep, tones and steps
 * ----------------------------------------------------------------------------
 
 .include $SIGNOFF_HEADER
@@ -12,27 +12,34 @@ cacfol model transfer bench
 * ----------------------------------------------------------------------------
 
 .param ramp       = 50n
-.param hold_at    = 1.0u
+.param hold_at    = 0.9u
 .param clock_stop = 1
 .param fin        = 36.875e6
+.param amp        = 0.1
 .param span       = 0.12
 .param tone       = 0.02
 .param level      = 0.08
 .param step       = 0.02
 
 * segment starts
-.param sweep_at   = 1.04u
+.param record_end = 2.5635u
+.param sweep_at   = 2.6025u
 .param sweep_time = 0.4u
-.param tone_at    = 1.84u
+.param tone_at    = 3.4025u
 .param tone_time  = 0.44u
-.param steps_at   = 3.16u
+.param steps_at   = 4.7225u
 
-bsrc   src  0    v = v(lvl) + v(sweep) + v(tonelevel) + v(steps) + v(toneon) * {tone} * sin(2 * pi * {fin} * time)
+bsrc   src  0    v = v(lvl) + v(sweep) + v(tonelevel) + v(steps)
++                    + (v(sineon) * {amp} + v(toneon) * {tone}) * sin(2 * pi * {fin} * time)
 .include $ROOT/benches/drive.inc
+
+* Up to record_end the stimulus and the times are those of the sfdr bench, so
+* this part stands for its transistor record.
+vsineon sineon 0 pwl(0 1 {record_end} 1 {record_end+1n} 0)
 
 * slow triangle over the swing, up then down, so that the delay of the held
 * samples shifts the two halves of the fit equally and opposite
-vsweep sweep 0 pwl(0 0 {hold_at} 0 {sweep_at} {-span}
+vsweep sweep 0 pwl(0 0 {record_end} 0 {sweep_at} {-span}
 +                  {sweep_at+sweep_time} {span} {sweep_at+2*sweep_time} {-span}
 +                  {tone_at+1n} 0)
 
@@ -55,7 +62,7 @@ vsteps steps 0 pwl(0 0 {steps_at+49.5n} 0 {steps_at+49.6n} {step}
 * ----------------------------------------------------------------------------
 
 .control
-tran 10p 3.32u 0 10p
+tran 10p 4.8825u 0 10p
 source $ROOT/benches/guard.ngs
 let input = v(src) - v(lvl)
 wrdata model_held.dat v(vhold) v(xdut.phi_t)

@@ -22,13 +22,14 @@ ROOT    = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 
 # stimulus of benches/model_transfer.sp
-FREQUENCY = 36.875e6
-SWEEP     = (1.065e-6, 1.84e-6)
-TONES     = [(1.84e-6 + 0.44e-6 * number + 40e-9, 1.84e-6 + 0.44e-6 * (number + 1) - 10e-9)
-             for number in range(3)]
-STEPS     = (3.2095e-6, 3.2595e-6)
-PERIOD    = 12.5e-9
-ORDER     = 4
+FREQUENCY  = 36.875e6
+RECORD_END = 2.5635e-6
+SWEEP      = (2.6275e-6, 3.4025e-6)
+TONES      = [(3.4025e-6 + 0.44e-6 * number + 40e-9, 3.4025e-6 + 0.44e-6 * (number + 1) - 10e-9)
+              for number in range(3)]
+STEPS      = (4.772e-6, 4.822e-6)
+PERIOD     = 12.5e-9
+ORDER      = 4
 
 
 # ----------------------------------------------------------------------------
@@ -97,6 +98,28 @@ def echoed(log_text, name):
     if len(found) != 1:
         raise ModelError(f"{name} printed {len(found)} times by the noise deck")
     return number(found[0], name)
+
+
+def sine_record(source, target, end):
+    """The rows of a wrdata file up to end, which the transfer deck's first
+    part leaves as the sfdr bench's own record."""
+    lines = Path(source).read_text().splitlines(keepends=True)
+    kept = []
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if number == 0 and fields and fields[0].lower() == "time":
+            kept.append(line)
+            continue
+        try:
+            moment = float(fields[0])
+        except (IndexError, ValueError):
+            raise ModelError(f"{Path(source).name} holds a line that is not a record row")
+        if moment > end * (1 + 1e-9):
+            break
+        kept.append(line)
+    else:
+        raise ModelError(f"{Path(source).name} ends before {end:g} s")
+    Path(target).write_text("".join(kept))
 
 
 # ----------------------------------------------------------------------------
@@ -169,13 +192,13 @@ def results():
     seed = int(number(os.environ.get("SIGNOFF_SEED", "").strip() or "1", "SIGNOFF_SEED"))
     cells = netlist_cells(netlist)
 
-    # block runs, then the transistor sfdr deck of the same corner
+    # block runs
     noise_log = simulate(folder, "model_noise",
                          prepare(BENCHES / "model_noise.sp", header, netlist, cells), [])
     simulate(folder, "model_transfer",
              prepare(BENCHES / "model_transfer.sp", header, netlist, cells),
              ["model_held.dat", "model_input.dat"])
-    simulate(folder, "sfdr", prepare(BENCHES / "sfdr.sp", header, netlist, cells), ["sfdr.dat"])
+    sine_record(folder / "model_held.dat", folder / "sfdr.dat", RECORD_END)
 
     # parameters go through their file, as a user of the model reads them
     save(fitted(folder, noise_log, vdd / 2, corner), folder / "model.json")

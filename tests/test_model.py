@@ -175,11 +175,32 @@ def deck_parameters():
 def test_bench_windows_follow_the_deck():
     deck = deck_parameters()
     assert bench.FREQUENCY == deck["fin"]
+    assert bench.RECORD_END == pytest.approx(deck["record_end"])
     assert bench.SWEEP == pytest.approx((deck["sweep_at"] + 25e-9, deck["sweep_at"] + 2 * deck["sweep_time"]))
     for number, (start, stop) in enumerate(bench.TONES):
         assert start == pytest.approx(deck["tone_at"] + number * deck["tone_time"] + 40e-9)
         assert stop == pytest.approx(deck["tone_at"] + (number + 1) * deck["tone_time"] - 10e-9)
     assert bench.STEPS == pytest.approx((deck["steps_at"] + 49.5e-9, deck["steps_at"] + 99.5e-9))
+
+
+def record_rows(path, times):
+    path.write_text("".join(f" {moment:.10e}  0.5  {moment:.10e}  1.2\n" for moment in times))
+
+
+def test_sine_record_ends_at_the_record_end(tmp_path):
+    record_rows(tmp_path / "held.dat", [1e-9, 2e-9, 2.5635e-6, 2.5636e-6, 3e-6])
+    bench.sine_record(tmp_path / "held.dat", tmp_path / "sfdr.dat", 2.5635e-6)
+    kept = [float(line.split()[0]) for line in (tmp_path / "sfdr.dat").read_text().splitlines()]
+    assert kept == pytest.approx([1e-9, 2e-9, 2.5635e-6], rel=1e-12)
+
+
+def test_sine_record_of_a_short_or_garbled_run_fails(tmp_path):
+    record_rows(tmp_path / "short.dat", [1e-9, 2e-9, 2.5e-6])
+    with pytest.raises(ModelError, match="ends before"):
+        bench.sine_record(tmp_path / "short.dat", tmp_path / "sfdr.dat", 2.5635e-6)
+    (tmp_path / "garbled.dat").write_text(" 1e-9 0.5 1e-9 1.2\n l.5e-9 0.5 1.5e-9 1.2\n")
+    with pytest.raises(ModelError, match="not a record row"):
+        bench.sine_record(tmp_path / "garbled.dat", tmp_path / "sfdr.dat", 2.5635e-6)
 
 
 def test_prepare_drops_the_cells_that_the_netlist_holds():
@@ -244,7 +265,9 @@ def stimulus(time):
     span, level, tone, step = deck["span"], deck["level"], deck["tone"], deck["step"]
     sweep_at, sweep_time = deck["sweep_at"], deck["sweep_time"]
     tone_at, tone_time, steps_at = deck["tone_at"], deck["tone_time"], deck["steps_at"]
-    sweep = np.interp(time, [0, 1e-6, sweep_at, sweep_at + sweep_time, sweep_at + 2 * sweep_time,
+    record_end = deck["record_end"]
+    sine = np.interp(time, [0, record_end, record_end + 1e-9], [1, 1, 0])
+    sweep = np.interp(time, [0, record_end, sweep_at, sweep_at + sweep_time, sweep_at + 2 * sweep_time,
                              tone_at + 1e-9], [0, 0, -span, span, -span, 0])
     levels = np.interp(time, [0, tone_at, tone_at + 1e-9, tone_at + tone_time, tone_at + tone_time + 1e-9,
                               tone_at + 2 * tone_time, tone_at + 2 * tone_time + 1e-9,
@@ -253,7 +276,7 @@ def stimulus(time):
     on = np.interp(time, [0, tone_at, tone_at + 1e-9, steps_at, steps_at + 1e-9], [0, 0, 1, 1, 0])
     steps = np.interp(time, [0, steps_at + 49.5e-9, steps_at + 49.6e-9, steps_at + 99.5e-9,
                              steps_at + 99.6e-9], [0, 0, step, step, 0])
-    return sweep + levels + steps + on * tone * np.sin(2 * np.pi * deck["fin"] * time)
+    return sweep + levels + steps + (sine * deck["amp"] + on * tone) * np.sin(2 * np.pi * deck["fin"] * time)
 
 
 def write_record(path, time, first, second):
@@ -263,9 +286,11 @@ def write_record(path, time, first, second):
 
 
 def synthetic_run(folder):
-    time = np.arange(0, 3.32e-6, 50e-12)
+    # phase from the point index, because time % PERIOD rounds either way at an edge
+    points = np.arange(round((bench.STEPS[1] + 60.5e-9) / 50e-12))
+    time = points * 50e-12
     inputs = stimulus(time)
-    phase = time % PERIOD
+    phase = (points % round(PERIOD / 50e-12)) * 50e-12
     inside = np.where(phase < PERIOD / 2, np.minimum(phase, PERIOD / 2 - phase),
                       -np.minimum(phase - PERIOD / 2, PERIOD - phase))
     phi_t = 1.2 * np.clip(0.5 + inside / 100e-12, 0, 1)
