@@ -36,7 +36,7 @@ vthigh src  t1   sin(0 3m 500e6)
 * ----------------------------------------------------------------------------
 
 .control
-tran 10p 1.08u 0 10p
+tran 10p 1.08u 0 20p
 source $ROOT/benches/guard.ngs
 
 * admittance at each tone over the last 100 ns, which holds whole cycles of both

@@ -62,7 +62,7 @@ vsteps steps 0 pwl(0 0 {steps_at+49.5n} 0 {steps_at+49.6n} {step}
 * ----------------------------------------------------------------------------
 
 .control
-tran 10p 4.8825u 0 10p
+tran 10p 4.8825u 0 20p
 source $ROOT/benches/guard.ngs
 let input = v(src) - v(lvl)
 wrdata model_held.dat v(vhold) v(xdut.phi_t)

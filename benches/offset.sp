@@ -28,7 +28,7 @@ bsrc   src  0    v = v(lvl)
 .control
 * the replica predicts the buffer output at V(vtop), so the held value is
 * compared with it 0.5 ns before the last track phase starts
-tran 10p 1.15u 0 10p
+tran 10p 1.15u 0 20p
 source $ROOT/benches/guard.ngs
 meas tran vsupply find v(vdd) at=1.14u
 let half = vsupply / 2

@@ -26,7 +26,7 @@ bsrc   src  0    v = v(lvl) + 0.1 * sin(2 * pi * {fin} * time)
 
 .control
 * the level is held at 0.9 us, then the mean over 8 periods
-tran 10p 1.05u 0 10p
+tran 10p 1.05u 0 20p
 source $ROOT/benches/guard.ngs
 meas tran isupply avg i(vdd) from=0.95u to=1.05u
 meas tran vsupply avg v(vdd) from=0.95u to=1.05u

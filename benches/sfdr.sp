@@ -33,7 +33,7 @@ bsrc   src  0    v = v(lvl) + {amp} * sin(2 * pi * {fin} * time)
 
 .control
 * 0.9 us of start-up, then 128 clock periods
-tran 10p 2.5635u 0 10p
+tran 10p 2.5635u 0 20p
 source $ROOT/benches/guard.ngs
 wrdata sfdr.dat v(vhold) v(xdut.phi_t)
 

@@ -40,7 +40,7 @@ vt12   src  t11  sin(0 3m 1600e6)
 * ----------------------------------------------------------------------------
 
 .control
-tran 10p 1.08u 0 10p
+tran 10p 1.08u 0 20p
 source $ROOT/benches/guard.ngs
 wrdata trackbw.dat v(src) v(vhold)
 .endc
