@@ -40,11 +40,12 @@ tran 10p 1.08u 0 20p
 source $ROOT/benches/guard.ngs
 
 * admittance at each tone over the last 100 ns, which holds whole cycles of both
-cutout 0.98u 1.08u
 linearize v(xdut.vout) i(xdut.vprobe)
-let wave = v(xdut.vout) - mean(v(xdut.vout))
-let drawn = i(xdut.vprobe) - mean(i(xdut.vprobe))
-let omega = 2 * pi * vector(2)
+let window = time ge 0.98u
+let share = mean(window)
+let wave = v(xdut.vout) - mean(v(xdut.vout) * window) / share
+let drawn = i(xdut.vprobe) - mean(i(xdut.vprobe) * window) / share
+let omega = vector(2)
 let omega[0] = 2 * pi * tone_low
 let omega[1] = 2 * pi * tone_high
 let load_ff = vector(2)
@@ -52,18 +53,22 @@ let load_us = vector(2)
 let index = 0
 while index < 2
   let w = omega[index]
-  let vc = mean(wave * cos(w * time))
-  let vs = mean(wave * sin(w * time))
-  let ic = mean(drawn * cos(w * time))
-  let is = mean(drawn * sin(w * time))
+  let vc = mean(window * wave * cos(w * time))
+  let vs = mean(window * wave * sin(w * time))
+  let ic = mean(window * drawn * cos(w * time))
+  let is = mean(window * drawn * sin(w * time))
   let scale = vc * vc + vs * vs
   let load_ff[index] = 1e15 * (ic * vs - is * vc) / scale / w
   let load_us[index] = 1e6 * (ic * vc + is * vs) / scale
   let index = index + 1
 end
-echo "load_low_ff = $&load_ff[0]"
-echo "load_high_ff = $&load_ff[1]"
-echo "conductance_low_us = $&load_us[0]"
-echo "conductance_high_us = $&load_us[1]"
+let load_low_ff = load_ff[0]
+let load_high_ff = load_ff[1]
+let conductance_low_us = load_us[0]
+let conductance_high_us = load_us[1]
+echo "load_low_ff = $&load_low_ff"
+echo "load_high_ff = $&load_high_ff"
+echo "conductance_low_us = $&conductance_low_us"
+echo "conductance_high_us = $&conductance_high_us"
 .endc
 .end
