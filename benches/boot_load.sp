@@ -29,7 +29,7 @@ vtlow  t1   t0   sin(0 3m 100e6)
 vthigh src  t1   sin(0 3m 500e6)
 .include $ROOT/benches/drive.inc
 
-.save v(xdut.vout) i(xdut.vprobe)
+.save v(xdut.vout) i(v.xdut.vprobe)
 
 * ----------------------------------------------------------------------------
 * Run
@@ -40,11 +40,11 @@ tran 10p 1.08u 0 20p
 source $ROOT/benches/guard.ngs
 
 * admittance at each tone over the last 100 ns, which holds whole cycles of both
-linearize v(xdut.vout) i(xdut.vprobe)
+linearize v(xdut.vout) i(v.xdut.vprobe)
 let window = time ge 0.98u
 let share = mean(window)
 let wave = v(xdut.vout) - mean(v(xdut.vout) * window) / share
-let drawn = i(xdut.vprobe) - mean(i(xdut.vprobe) * window) / share
+let drawn = i(v.xdut.vprobe) - mean(i(v.xdut.vprobe) * window) / share
 let omega = vector(2)
 let omega[0] = 2 * pi * tone_low
 let omega[1] = 2 * pi * tone_high

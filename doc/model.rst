@@ -34,24 +34,33 @@ kT/C are fitted as well and reported apart. The equation does not use them.
 
 The bench ``model`` of ``signoff/cacfol.toml`` runs ``python3 -m
 model.bench`` once for each corner. It writes its decks from
-``benches/model_transfer.sp``, ``benches/model_noise.sp`` and
-``benches/sfdr.sp`` with the run's header and netlist, so the core is the
-extracted one, runs them one after another in the run folder, fits the
-parameters, writes them to ``model.json`` and reads that file back for the
-prediction. Nothing is shared with the other benches.
+``benches/model_transfer.sp`` and ``benches/model_noise.sp`` with the run's
+header and netlist, so the core is the extracted one, runs them one after
+another in the run folder, fits the parameters, writes them to ``model.json``
+and reads that file back for the prediction. Nothing is shared with the other
+benches.
 
 The transfer deck drives the whole track-and-hold from a 50 ohm source, as
-the sfdr bench does, with the input level held from 1 us on. Its stimulus has
-three parts, all sampled at 80 MS/s.
+the sfdr bench does, with the input level held from 0.9 us on. Its stimulus
+has four parts, all sampled at 80 MS/s, which are listed in the following
+table.
 
-===============  ============  ===========================================================
-Part             Time (us)     Stimulus
-===============  ============  ===========================================================
-sweep            1.04 to 1.84  triangle from -0.12 V to +0.12 V and back, 32 samples each
-tones            1.84 to 3.16  20 mV at 36.875 MHz on levels of -80, 0 and +80 mV,
-                               32 samples each after 40 ns of settling
-steps            3.16 to 3.32  +20 mV and back, each 3.25 ns into a hold phase
-===============  ============  ===========================================================
+===============  ===============  ===========================================================
+Part             Time (us)        Stimulus
+===============  ===============  ===========================================================
+sine             0 to 2.5635      0.1 V at 36.875 MHz, the sfdr bench's stimulus and times
+sweep            2.6025 to 3.4025 triangle from -0.12 V to +0.12 V and back, 32 samples each
+tones            3.4025 to 4.7225 20 mV at 36.875 MHz on levels of -80, 0 and +80 mV,
+                                  32 samples each after 40 ns of settling
+steps            4.7225 to 4.8825 +20 mV and back, each 3.25 ns into a hold phase
+===============  ===============  ===========================================================
+
+The sine part is the transistor record that the model is compared with. Up to
+its end the deck matches the sfdr bench in stimulus, start-up and breakpoints,
+so the bench measures the transistor SFDR on the held samples of that part in
+place of running the sfdr deck a second time. The sweep starts 133 clock
+periods after its place in a deck without the sine part, so every segment
+keeps its clock phase.
 
 The polynomial is fitted by least squares to the held samples of both halves
 of the sweep, less the first two after the fast ramp to -0.12 V, each set
@@ -89,14 +98,14 @@ analysis.
 ``model/predict.py`` computes two records from the parameters:
 
 * 128 samples of a 0.1 V sine in bin 59 (36.875 MHz), with no e[n], which is
-  the transistor sfdr bench's record. Its transistor transient has no noise
+  the transistor record of the sine part. Its transistor transient has no noise
   sources, so e[n] is left out of this comparison.
 * 4096 samples in bin 1889 (36.8945 MHz, the odd bin nearest the same
   frequency), with e[n] from a generator seeded by the run's seed (1 when
   unset), for sndr_long_db and sfdr_long_db.
 
-The bench prints model_sfdr_db, transistor_sfdr_db from its own run of the
-sfdr deck, and sfdr_error_db = abs(model_sfdr_db - transistor_sfdr_db), which
+The bench prints model_sfdr_db, transistor_sfdr_db from the sine part of its
+transfer deck, and sfdr_error_db = abs(model_sfdr_db - transistor_sfdr_db), which
 the row model_sfdr holds at 3 dB at every corner. ``python3 -m model.predict
 [--plot PNG] model.json`` prints the model figures of a saved parameter file.
 
