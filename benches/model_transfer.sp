@@ -23,18 +23,19 @@ cacfol model transfer bench
 
 * segment starts
 .param record_end = 2.5635u
-.param sweep_at   = 2.6025u
+.param sweep_at   = 2.64u
 .param sweep_time = 0.4u
-.param tone_at    = 3.4025u
+.param tone_at    = 3.44u
 .param tone_time  = 0.44u
-.param steps_at   = 4.7225u
+.param steps_at   = 4.76u
 
 bsrc   src  0    v = v(lvl) + v(sweep) + v(tonelevel) + v(steps)
 +                    + (v(sineon) * {amp} + v(toneon) * {tone}) * sin(2 * pi * {fin} * time)
 .include $ROOT/benches/drive.inc
 
 * Up to record_end the stimulus and the times are those of the sfdr bench, so
-* this part stands for its transistor record.
+* this part stands for its transistor record. The later segments are 128 clock
+* periods, which are 59 periods of the tone, from where they were without it.
 vsineon sineon 0 pwl(0 1 {record_end} 1 {record_end+1n} 0)
 
 * slow triangle over the swing, up then down, so that the delay of the held
@@ -62,7 +63,9 @@ vsteps steps 0 pwl(0 0 {steps_at+49.5n} 0 {steps_at+49.6n} {step}
 * ----------------------------------------------------------------------------
 
 .control
-tran 10p 4.8825u 0 20p
+* The fit keeps a 10 ps step, because at 20 ps its HD3 moved by 2.5 dB at
+* ff_hot while the transistor SFDR moved by 0.04 dB.
+tran 10p 4.92u 0 10p
 source $ROOT/benches/guard.ngs
 let input = v(src) - v(lvl)
 wrdata model_held.dat v(vhold) v(xdut.phi_t)

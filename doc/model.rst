@@ -49,18 +49,22 @@ table.
 Part             Time (us)        Stimulus
 ===============  ===============  ===========================================================
 sine             0 to 2.5635      0.1 V at 36.875 MHz, the sfdr bench's stimulus and times
-sweep            2.6025 to 3.4025 triangle from -0.12 V to +0.12 V and back, 32 samples each
-tones            3.4025 to 4.7225 20 mV at 36.875 MHz on levels of -80, 0 and +80 mV,
+sweep            2.64 to 3.44     triangle from -0.12 V to +0.12 V and back, 32 samples each
+tones            3.44 to 4.76     20 mV at 36.875 MHz on levels of -80, 0 and +80 mV,
                                   32 samples each after 40 ns of settling
-steps            4.7225 to 4.8825 +20 mV and back, each 3.25 ns into a hold phase
+steps            4.76 to 4.92     +20 mV and back, each 3.25 ns into a hold phase
 ===============  ===============  ===========================================================
 
 The sine part is the transistor record that the model is compared with. Up to
 its end the deck matches the sfdr bench in stimulus, start-up and breakpoints,
 so the bench measures the transistor SFDR on the held samples of that part in
-place of running the sfdr deck a second time. The sweep starts 133 clock
-periods after its place in a deck without the sine part, so every segment
-keeps its clock phase.
+place of running the sfdr deck a second time. The sweep, tones and steps
+start 1.6 us later than when the deck held its level at 1.0 us and had no
+sine part. That is 128 clock periods and 59 periods of the tone, so every
+segment keeps its phase against both. The transfer deck keeps a 10 ps step
+where the other whole-circuit testbenches take 20 ps, because at 20 ps the
+fitted HD3 moved by 2.5 dB at ff_hot while the transistor SFDR moved by
+0.04 dB.
 
 The polynomial is fitted by least squares to the held samples of both halves
 of the sweep, less the first two after the fast ramp to -0.12 V, each set

@@ -24,10 +24,10 @@ BENCHES = ROOT / "benches"
 # stimulus of benches/model_transfer.sp
 FREQUENCY  = 36.875e6
 RECORD_END = 2.5635e-6
-SWEEP      = (2.6275e-6, 3.4025e-6)
-TONES      = [(3.4025e-6 + 0.44e-6 * number + 40e-9, 3.4025e-6 + 0.44e-6 * (number + 1) - 10e-9)
+SWEEP      = (2.665e-6, 3.44e-6)
+TONES      = [(3.44e-6 + 0.44e-6 * number + 40e-9, 3.44e-6 + 0.44e-6 * (number + 1) - 10e-9)
               for number in range(3)]
-STEPS      = (4.772e-6, 4.822e-6)
+STEPS      = (4.8095e-6, 4.8595e-6)
 PERIOD     = 12.5e-9
 ORDER      = 4
 
