@@ -110,3 +110,145 @@ power      20 ns       0.9 us         0.57 to 0.9 us   mean supply current from 
 offset     20 ns       0.9 us         0.57 to 0.9 us   last held sample before 1.15 us
 boot_load  20 ns       0.9 us         0.57 to 0.9 us   clock held in track from 0.95 us, last 100 ns
 =========  ==========  =============  ===============  ==============================================
+
+3 Time step and start-up
+------------------------
+
+The whole-circuit testbenches run the transient with a largest time step of
+20 ps and hold the input level at 0.9 us. They ran at 10 ps and 1.0 us
+before, and the power testbench averaged over 16 clock periods. Each change
+was kept only where the testbenches gave, at ss_hot and ff_hot, a held SFDR
+within 0.3 dB, a settling error within 0.005 points and a track bandwidth
+within 1 % of the earlier testbench. Every run was one ``signoff sim`` of one
+corner on the extracted core with the bootstrap and clock generator as
+schematics, and its CPU time is user plus sys of the whole command.
+
+The start-up can be little shorter, because the guard needs two windows of
+162.7 ns after vcm has settled. In a 1 us trace of the settle testbench at
+ss_cold (commit 16f9091), vcm came within 0.1 mV of its final level at about
+0.55 us, and the guard's windows would read 0.20 mV of drift for a level held
+at 0.8 us, 0.048 mV at 0.85 us and 0.011 mV at 0.9 us. The sfdr testbench at
+ss_cold with the level held at 0.9 us read 0.017 mV (commit e13d33c), against
+0.1 mV allowed.
+
+The trials are listed in the following table. The base runs are of commit
+16f9091 with vout written by the settle testbench, which changes no figure.
+Commit e13d33c holds the level at 0.9 us, and commit dafe513 adds the 20 ps
+step. The 25 ps trial added a pulse source whose corners put breakpoints over
+the switch opening, and it was no faster than 20 ps. The 30 ps trial gave
+62.856 dB (158.4 s) at ss_hot and 68.979 dB (184.6 s) at ff_hot for the held
+SFDR, within the limits, but it was not adopted, because trackbw, power and
+the model were not run at 30 ps.
+
+=========  =======  ===========  ==========  ===============  ========  =======
+Bench      Corner   Setting      Commit      Figure           Value     CPU s
+=========  =======  ===========  ==========  ===============  ========  =======
+sfdr       ss_hot   10 ps, 1 us  16f9091     sfdr_db          62.778    270.4
+sfdr       ss_hot   10 ps        e13d33c     sfdr_db          62.763    248.8
+sfdr       ss_hot   20 ps        dafe513     sfdr_db          62.790    184.3
+sfdr       ff_hot   10 ps, 1 us  16f9091     sfdr_db          68.911    329.7
+sfdr       ff_hot   10 ps        e13d33c     sfdr_db          68.971    292.2
+sfdr       ff_hot   20 ps        dafe513     sfdr_db          68.974    189.5
+settle     ss_hot   10 ps, 1 us  16f9091     error_pct        0.04614   130.5
+settle     ss_hot   10 ps        e13d33c     error_pct        0.04615   124.8
+settle     ss_hot   20 ps        dafe513     error_pct        0.04666   84.3
+settle     ss_hot   25 ps, mark  e13d33c     error_pct        0.04734   87.0
+settle     ss_hot   30 ps        dafe513     error_pct        0.04713   71.6
+settle     ff_hot   10 ps, 1 us  16f9091     error_pct        0.01819   138.9
+settle     ff_hot   10 ps        e13d33c     error_pct        0.01819   128.5
+settle     ff_hot   20 ps        dafe513     error_pct        0.01789   87.6
+settle     ff_hot   25 ps, mark  e13d33c     error_pct        0.01791   86.3
+settle     ff_hot   30 ps        dafe513     error_pct        0.01616   81.2
+trackbw    ss_hot   10 ps, 1 us  16f9091     bw_mhz           457.54    120.2
+trackbw    ss_hot   20 ps        dafe513     bw_mhz           457.16    74.8
+trackbw    ff_hot   10 ps, 1 us  16f9091     bw_mhz           525.55    133.1
+trackbw    ff_hot   20 ps        dafe513     bw_mhz           525.00    84.2
+power      ss_hot   10 ps, 1 us  16f9091     power_mw         0.9960    122.0
+power      ss_hot   20 ps        dafe513     power_mw         0.9993    74.2
+power      ff_hot   10 ps, 1 us  16f9091     power_mw         1.3687    138.2
+power      ff_hot   20 ps        dafe513     power_mw         1.3729    83.1
+=========  =======  ===========  ==========  ===============  ========  =======
+
+The power rose by 0.3 % at both corners. With the mean taken over 16 clock
+periods at 20 ps it read 0.9990 and 1.3723 mW (79.0 and 81.3 s), so the
+shorter window accounts for less than 0.05 % of that.
+
+The other figures of the sfdr testbench moved as follows between commits
+16f9091 and dafe513: SNDR by +0.01 dB at ss_hot and +0.16 dB at ff_hot,
+boot_vds_max_v by at most 0.3 mV and boot_vgs_max_v by at most 0.6 mV. The
+SNDR at ff_hot moved with the start-up, which shifts the phase of the sine
+against the clock, and not with the step.
+
+The model testbench no longer runs the sfdr deck. The first part of its
+transfer deck repeats the sfdr testbench's stimulus up to the end of its
+record, and the transistor SFDR is measured there (the model document,
+section 2). The trials of the model testbench are listed in the following
+table. At 20 ps its fitted HD3 moved by 2.5 dB at ff_hot, so its transfer
+deck keeps 10 ps, and the final runs are of commit 6d27879. The model's
+SFDR also moved by 0.4 dB between two 20 ps runs that differ only in the
+start-up and the deck's history before the sweep.
+
+=======  =========================  ==============  ==============  =========  =======
+Corner   Testbench                  model_sfdr_db   transistor dB   error dB   CPU s
+=======  =========================  ==============  ==============  =========  =======
+ss_hot   16f9091, 10 ps, sfdr deck  62.933          62.778          0.156      576.6
+ss_hot   dafe513, 20 ps, sine part  62.898          62.790          0.109      368.5
+ss_hot   6d27879, 10 ps, sine part  62.918          62.763          0.155      596.9
+ff_hot   16f9091, 10 ps, sfdr deck  68.669          68.911          0.242      671.4
+ff_hot   16f9091, 20 ps, sfdr deck  68.309          68.955          0.647      445.3
+ff_hot   dafe513, 20 ps, sine part  68.150          68.974          0.824      363.5
+ff_hot   6d27879 at 20 ps           67.915          68.974          1.060      354.3
+ff_hot   6d27879, 10 ps, sine part  68.738          68.971          0.233      647.0
+=======  =========================  ==============  ==============  =========  =======
+
+The final model testbench simulates 0.51 million time points at ss_hot
+against 0.62 million before (transfer and sfdr decks), so it needs about
+0.82 of the CPU time. Its measured CPU time did not fall, because the
+machine carried other simulations during those runs and the time of each
+step rose by a quarter. The transistor SFDR of its sine part equals the sfdr
+testbench's at the same step and start-up (62.763 dB at ss_hot, commit
+e13d33c).
+
+4 Bootstrap load in the block testbenches
+-----------------------------------------
+
+The block testbenches hold the switch gate at 0.93 (vdd + vout) with a bench
+source, which draws nothing from vout. In track the bootstrap draws from
+vout through its input devices onto the boost capacitor. The boot_load
+testbench of ``datasheet/datasheet.toml`` places a zero-volt probe between
+vout and the bootstrap in the whole circuit, stops the clock in track and
+drives two 3 mV tones at 100 and 500 MHz. The admittance at each tone is the
+probe current over vout, both correlated over the last 100 ns, and is given
+as a capacitance and a conductance. The values are listed in the following
+table (commit a1c2865, extracted core).
+
+=========  ============  ============  ============  ============  =======
+Corner     C at 100 MHz  C at 500 MHz  G at 100 MHz  G at 500 MHz  CPU s
+=========  ============  ============  ============  ============  =======
+tt         216.7 fF      172.2 fF      14.5 uS       163.3 uS      82.2
+ss_hot     225.0 fF      156.8 fF      19.2 uS       273.0 uS      73.0
+ss_cold    172.0 fF      149.1 fF      9.9 uS        170.3 uS      80.7
+ff_cold    186.5 fF      161.4 fF      18.6 uS       69.2 uS       84.7
+ff_hot     219.2 fF      209.5 fF      5.2 uS        117.5 uS      84.7
+=========  ============  ============  ============  ============  =======
+
+No single resistor and capacitor network fits every corner, so each
+stand-in carries the largest capacitance, 225 fF, as cparasitic on vout.
+The kit scales cparasitic by 0.9 at the ff corners and 1.1 at the ss
+corners, so the value is given as 250 fF, which is at least 225 fF at every
+corner. The core's track bandwidth with that load is compared with the whole
+circuit's in the following table. The core before the load is from the CI
+run on commit a065b47, whose core testbench was the same, and after it from
+commit e2b3d37 (``signoff sim signoff/core.toml trackbw``). The whole circuit
+is from the trackbw testbench at commits dafe513 (ss_hot, ff_hot) and
+a1c2865, which hold the same testbench.
+
+=========  ===========  ===========  =============  ==========
+Corner     Core before  Core after   Whole circuit  Difference
+=========  ===========  ===========  =============  ==========
+tt         588.9 MHz    563.4 MHz    551.5 MHz      +2.2 %
+ss_hot     486.0 MHz    466.7 MHz    457.2 MHz      +2.1 %
+ss_cold    587.4 MHz    564.9 MHz    557.9 MHz      +1.3 %
+ff_cold    716.7 MHz    684.4 MHz    670.4 MHz      +2.1 %
+ff_hot     565.1 MHz    540.3 MHz    525.0 MHz      +2.9 %
+=========  ===========  ===========  =============  ==========
