@@ -22,10 +22,20 @@ def devices(project):
     return found
 
 
-def test_patch_moves_only_the_pull_down_gate(tmp_path):
-    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+def layout_gate(project):
+    script = (project / "layout" / "cacfol_bootstrap.tcl").read_text()
+    table = script.split("set mos_table {")[1].split("}")[0]
+    rows = [line.split() for line in table.splitlines() if line.split()[:1] == ["xmdn"]]
+    assert len(rows) == 1
+    return rows[0][6], script.split("# xmdn gate to ")[1].split("\n")[0]
+
+
+def test_patch_moves_only_the_pull_down_gate_in_both_views(tmp_path):
+    for folder in ("cells", "layout"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
     clean = devices(tmp_path)
     assert clean["xmdn"] == ["mid", "phi_h", "vss", "vss"]
+    assert layout_gate(tmp_path) == ("phi_h", "phi_h")
 
     process = subprocess.run(["patch", "-p1", "--forward", "-i", str(PATCH)],
                              cwd=tmp_path, capture_output=True, text=True, timeout=30)
@@ -34,5 +44,6 @@ def test_patch_moves_only_the_pull_down_gate(tmp_path):
 
     faulty = devices(tmp_path)
     assert faulty["xmdn"] == ["mid", "vss", "vss", "vss"]
+    assert layout_gate(tmp_path) == ("vss", "vss")
     assert {name: pins for name, pins in faulty.items() if name != "xmdn"} == \
         {name: pins for name, pins in clean.items() if name != "xmdn"}
