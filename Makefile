@@ -9,7 +9,7 @@ SIMDIR    = build/signoff/cacfol.sim
 EXTRACTED = build/layout/cacfol.merged.spice
 
 .PHONY: test packages pytest signoff pending sfdr model-spectrum window layout extract rules layout-plot crossings \
-        crossing-runs review-runs seed-runs level-runs datasheet-data iin-corners offset-seeds sfdr-frequency trackbw-plot spectrum-worst datasheet-tables clean
+        crossing-runs review-runs seed-runs level-runs boot-load datasheet-data iin-corners offset-seeds sfdr-frequency trackbw-plot spectrum-worst datasheet-tables clean
 
 # ----------------------------------------------------------------------------
 # CI
@@ -208,6 +208,17 @@ iin-corners: $(EXTRACTED)
 	$(PYTHON) datasheet/iin_table.py --output $(DATADIR)/iin.txt \
 	  $(foreach corner,$(DATA_CORNERS),$(DATADIR)/iin/$(corner).log $(DATADIR)/level/$(corner).log)
 	cat $(DATADIR)/iin.txt
+
+# what the drawn bootstrap draws from vout in track, for the block benches'
+# stand-in, on the drawn leaf cells
+BOOT_LOAD_RUNS = $(foreach corner,$(DATA_CORNERS),$(DATADIR)/boot_load/$(corner).log)
+
+boot-load: $(EXTRACTED)
+	$(MAKE) -j3 $(BOOT_LOAD_RUNS)
+	@grep -h "^boot_load" $(BOOT_LOAD_RUNS)
+
+$(DATADIR)/boot_load/%.log: benches/boot_load.sp datasheet/bootload.toml
+	$(call data_run,signoff sim datasheet/bootload.toml boot_load --corner $* --samples 0 -j 1)
 
 # held offset over fixed mismatch seeds at tt
 offset-seeds: $(EXTRACTED) $(DATADIR)/offset.log

@@ -26,10 +26,11 @@ xsw_gb   vout_gb vhold_gb gate_gb vss                       cacfol_switch
 xhold_gb vhold_gb vss                                       cacfol_hold_cap
 xq_gb    vhold_gb vss cap_cmim w=8.2u l=8.2u
 bgate_gb gate_gb 0  v = 0.93 * (v(vdd) + v(vout_gb))
-* The bootstrap's track-mode input network on vout. It draws at most 225 fF
-* (boot_load bench at ss_hot and 100 MHz, commit a1c2865), and the kit scales
-* cparasitic by 0.9 at the ff corners, so 250 fF keeps that at every corner.
-xboot_gb vout_gb vss cparasitic c=250f
+* The bootstrap's track-mode input network on vout. The drawn bootstrap draws
+* at most 274 fF (boot_load bench of datasheet/bootload.toml at ss_hot and
+* ff_hot, 100 MHz, commit 63e751c), and the kit scales cparasitic by 0.9 at
+* the ff corners, so 305 fF keeps that at every corner.
+xboot_gb vout_gb vss cparasitic c=305f
 
 * ----------------------------------------------------------------------------
 * Source-tied buffer, same bias, load and input level
@@ -44,7 +45,7 @@ xsw_st   vout_st vhold_st gate_st vss                       cacfol_switch
 xhold_st vhold_st vss                                       cacfol_hold_cap
 xq_st    vhold_st vss cap_cmim w=8.2u l=8.2u
 bgate_st gate_st 0  v = 0.93 * (v(vdd) + v(vout_st))
-xboot_st vout_st vss cparasitic c=250f
+xboot_st vout_st vss cparasitic c=305f
 
 * ----------------------------------------------------------------------------
 * Source-tied buffer at the output level of the gate-body one
@@ -60,7 +61,7 @@ xsw_so   vout_so vhold_so gate_so vss                       cacfol_switch
 xhold_so vhold_so vss                                       cacfol_hold_cap
 xq_so    vhold_so vss cap_cmim w=8.2u l=8.2u
 bgate_so gate_so 0  v = 0.93 * (v(vdd) + v(vout_so))
-xboot_so vout_so vss cparasitic c=250f
+xboot_so vout_so vss cparasitic c=305f
 
 
 * wire loads of the drawn core, each net's total from its extraction

@@ -33,10 +33,11 @@ xq_t    vhold_t vss cap_cmim w=8.2u l=8.2u
 
 * the boosted gate has no DC path in track, so a bench source holds it at k (vdd + vout)
 bgate_t gate_t 0   v = 0.93 * (v(vdd) + v(vout_t))
-* The bootstrap's track-mode input network on vout. It draws at most 225 fF
-* (boot_load bench at ss_hot and 100 MHz, commit a1c2865), and the kit scales
-* cparasitic by 0.9 at the ff corners, so 250 fF keeps that at every corner.
-xboot_t vout_t vss cparasitic c=250f
+* The bootstrap's track-mode input network on vout. The drawn bootstrap draws
+* at most 274 fF (boot_load bench of datasheet/bootload.toml at ss_hot and
+* ff_hot, 100 MHz, commit 63e751c), and the kit scales cparasitic by 0.9 at
+* the ff corners, so 305 fF keeps that at every corner.
+xboot_t vout_t vss cparasitic c=305f
 
 * ----------------------------------------------------------------------------
 * Hold load
@@ -74,7 +75,7 @@ xsw_b   vout_b vhold_b gate_b vss                   cacfol_switch
 xhold_b vhold_b vss                                 cacfol_hold_cap
 xq_b    vhold_b vss cap_cmim w=8.2u l=8.2u
 bgate_b gate_b 0   v = 0.93 * (v(vdd) + v(vout_b))
-xboot_b vout_b vss cparasitic c=250f
+xboot_b vout_b vss cparasitic c=305f
 
 * ----------------------------------------------------------------------------
 * Start-up from a supply ramp, loop closed

@@ -29,10 +29,11 @@ xquant vhold vss cap_cmim w=8.2u l=8.2u
 
 * the boosted gate has no DC path in track, so a bench source holds it at k (vdd + vout)
 bgate  gate 0    v = 0.93 * (v(vdd) + v(vout))
-* The bootstrap's track-mode input network on vout. It draws at most 225 fF
-* (boot_load bench at ss_hot and 100 MHz, commit a1c2865), and the kit scales
-* cparasitic by 0.9 at the ff corners, so 250 fF keeps that at every corner.
-xboot  vout vss cparasitic c=250f
+* The bootstrap's track-mode input network on vout. The drawn bootstrap draws
+* at most 274 fF (boot_load bench of datasheet/bootload.toml at ss_hot and
+* ff_hot, 100 MHz, commit 63e751c), and the kit scales cparasitic by 0.9 at
+* the ff corners, so 305 fF keeps that at every corner.
+xboot  vout vss cparasitic c=305f
 
 * wire loads of the drawn core, each net's total from its extraction
 * (make extract, then layout/net_caps.py, layout of commit 2cf766b)

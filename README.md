@@ -168,6 +168,7 @@ Other targets are given in the following table.
 | `make model-spectrum CORNER=ss_hot` | fits the model at one corner and writes its 4096-sample spectrum (`doc/model_spectrum_ss_hot.png`) |
 | `make datasheet-tables RUN_DIR=... RUN_NAME=...` | writes the datasheet's row tables and `doc/sfdr_corner.png` from a whole signoff run |
 | `make iin-corners` | input and substrate current at three swing points, with vcm, the output level, vhold - vin and offset, at the five corners (`build/datasheet/iin.txt`) |
+| `make boot-load` | what the drawn bootstrap draws from vout in track at the five corners, the value behind the block testbenches' 305 fF stand-in (`datasheet/bootload.toml`) |
 | `make offset-seeds` | held offset, output level and vhold - vin over 30 fixed mismatch seeds at tt, with mean and sigma (`build/datasheet/offset.txt`, about 60 CPU-minutes) |
 | `make sfdr-frequency` | held SFDR at tt for tones in bins 5, 15, 29, 45 and 59 of 128 (`build/datasheet/sfdr_frequency.txt`, `doc/sfdr_frequency.png`) |
 | `make trackbw-plot` | track-mode response at tt (`doc/trackbw.png`) |
