@@ -35,10 +35,13 @@ xmpha ph1 clkd  vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ series pair, 4x for b
 xmphb nh  tlate ph1 vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ series pair, 4x for balance
 
 * Late track phase for the hold NOR
-xmtl1n tlateb phi_t  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum, sets the extra gap
-xmtl1p tlateb phi_t  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ minimum, sets the extra gap
-xmtl2n tlate  tlateb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum, drives one NOR input (two gates)
-xmtl2p tlate  tlateb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ minimum, drives one NOR input (two gates)
+* Twice the minimum, because the drawn wiring on tlateb and tlate stretched
+* the gap to 486 ps at ss_hot, where the longer gap went with 2 dB less held
+* SFDR. At this size it is 417 ps there and 168 ps at ff_cold.
+xmtl1n tlateb phi_t  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1   $ sets the extra gap
+xmtl1p tlateb phi_t  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1   $ sets the extra gap
+xmtl2n tlate  tlateb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1   $ drives one NOR input (two gates)
+xmtl2p tlate  tlateb vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1   $ drives one NOR input (two gates)
 
 * ----------------------------------------------------------------------------
 * Track phase buffers

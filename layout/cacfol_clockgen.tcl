@@ -22,10 +22,10 @@ set mos_table {
     xmnhb       sg13_lv_nmos    1       0.13    1
     xmpha       sg13_lv_pmos    4       0.13    1
     xmphb       sg13_lv_pmos    4       0.13    1
-    xmtl1n      sg13_lv_nmos    0.5     0.13    1
-    xmtl1p      sg13_lv_pmos    1       0.13    1
-    xmtl2n      sg13_lv_nmos    0.5     0.13    1
-    xmtl2p      sg13_lv_pmos    1       0.13    1
+    xmtl1n      sg13_lv_nmos    1       0.13    1
+    xmtl1p      sg13_lv_pmos    2       0.13    1
+    xmtl2n      sg13_lv_nmos    1       0.13    1
+    xmtl2p      sg13_lv_pmos    2       0.13    1
     xmt1n       sg13_lv_nmos    2       0.13    1
     xmt1p       sg13_lv_pmos    4       0.13    1
     xmt2n       sg13_lv_nmos    8       0.13    2
