@@ -192,3 +192,54 @@ The first run of this target, on commit 0a1cdd7 with the schematic core and
 the earlier sizes, gave 59.07 dB of held SFDR at ss_cold with 0.12 V. With
 the sizes of design failures, notes 1.25 to 1.27, and the extracted core it
 is 62.33 dB.
+
+5 Seeds and crossings where margins are least
+---------------------------------------------
+
+The mismatch rows of the sign-off configuration run 8 fixed seeds at one
+corner each, and the crossings above ran held SFDR at ff_hot_low only. The
+cases with least margin were therefore run once more by one target, outside
+CI, at most three simulations at once:
+
+.. code-block:: sh
+
+   make review-runs
+
+It runs sfdr over 8 seeds at ss_hot and at ff_hot_low, settle over 8 seeds at
+ss_cold and at ss_bcs_cold, sfdr at ff_wcs_hot and at the new crossing
+ff_wcs_hot_low (ff, 1.08 V, 85 C, wcs), noise at ss_bcs_hot and at
+ff_hot_low, and the sfdr testbench with the driver's level moved by -60 to
++60 mV from vcm at ss_hot and at ff_hot_low (the deck's ``offset``
+parameter). Records and tables are kept in ``build/review``, and
+``datasheet/cases.py`` lists every case of a run with its statistics. The runs
+were made on commit da4d9c9, on the extracted core with the bootstrap and
+clock generator as schematics and the testbenches at a 10 ps step. Every run
+finished without error, and the results are given in the following table.
+
+==========================  ===========  =======================  ===========  ======
+Case                        Figure       Value                    Limit        Status
+==========================  ===========  =======================  ===========  ======
+sfdr, 8 seeds, ss_hot       sfdr_db      61.01 to 63.70 dB        at least 60  met
+sfdr, 8 seeds, ff_hot_low   sfdr_db      59.47 to 64.50 dB        at least 60  missed
+settle, 8 seeds, ss_cold    error_pct    0.0469 to 0.0858 %       at most 0.1  met
+settle, 8 seeds,            error_pct    0.0809 to 0.1243 %       at most 0.1  missed
+ss_bcs_cold
+sfdr, ff_wcs_hot            sfdr_db      64.44 dB                 at least 60  met
+sfdr, ff_wcs_hot_low        sfdr_db      48.02 dB                 at least 60  missed
+noise, ss_bcs_hot           snr_est_db   58.31 dB                 at least 57  met
+noise, ff_hot_low           snr_est_db   58.15 dB                 at least 57  met
+==========================  ===========  =======================  ===========  ======
+
+Three cases are missed, and each stands in ``signoff/pending`` with its
+figure. At ff_hot_low one seed of eight (seed 2) gives 59.47 dB, with HD2 as
+the largest spur, from M1's headroom at the bottom of the swing. At
+ss_bcs_cold three seeds exceed 0.1 % (seeds 3, 4 and 6). The error is a tail
+over about five periods after the step, traced on seed 3 to the bias nodes
+vcn and vbn, which the step kicks and which recover over about 40 ns
+(design failures, note 5.4). The 0.098 % of the nominal run at that crossing
+is most likely the same tail, which was not traced on that run itself. At ff_wcs_hot_low the held SFDR is 48.02 dB, because
+Vtop follows the rppd corner and the wcs resistors leave M1 0.156 V of
+drain-source voltage at the bottom of the swing (design failures, note 5.8).
+The held SFDR against the driver's level is given in the datasheet,
+section 3.
+

@@ -17,12 +17,15 @@ generator turns the clock into non-overlapping track and hold phases. The
 block has no logic and no trim.
 
 Every figure below names the run that made it and whether it comes from the
-extracted layout, the schematic or the model. "Extracted core" means a run of
-the whole track-and-hold in which the drawn core (bias, buffer, switch and hold
-capacitor) is simulated from its extraction and the bootstrap and clock
-generator from their schematics. "Schematic" means a block testbench of the
-bias, buffer and switch schematics loaded with the extracted capacitance of
-the core's nets. The five corners are given in the following table.
+extracted layout, the schematic or the model. "Extracted layout" means a run
+of the whole track-and-hold simulated from the finger-merged extraction of the
+drawn top cell, which holds the drawn core (bias, buffer, switch and hold
+capacitor), bootstrap and clock generator. "Extracted core" marks figures of
+earlier runs, in which the bootstrap and clock generator were still
+schematics. "Schematic" means a block testbench of the bias, buffer and switch
+schematics loaded with the extracted capacitance of the core's nets and with
+the bootstrap's measured load on vout. The five corners are given in the
+following table.
 
 =======  =======  ======  ===========  ======================
 Corner   Process  Supply  Temperature  Resistors, capacitors
@@ -70,22 +73,47 @@ Load on vhold       cap_cmim of 8.2 by 8.2 um (the quantizer input)
 ==================  ==============================================
 
 The input level vcm follows process and temperature, and a driver must
-follow it. Its values at the five corners are given in the following table,
-from the offset testbench with the input held at vcm (``make iin-corners``,
-one run a corner, extracted core).
+follow it. The held output level follows vcm, so the quantizer sees the input
+shifted up by vhold - vin. Both are given at the five corners in the
+following table, from the offset testbench with the input held at vcm
+(``make iin-corners``, one run a corner, extracted layout of commit 898feac,
+before the clock generator's late-phase inverters were doubled).
 
-=======  =======
-Corner   vcm (V)
-=======  =======
-tt       0.4086
-ss_hot   0.2525
-ss_cold  0.2454
-ff_cold  0.5787
-ff_hot   0.6184
-=======  =======
+=======  =======  ==========  =================
+Corner   vcm (V)  vhold (V)   vhold - vin (mV)
+=======  =======  ==========  =================
+tt       0.4086   0.7629      354.4
+ss_hot   0.2525   0.6241      371.6
+ss_cold  0.2454   0.6658      420.5
+ff_cold  0.5787   0.9081      329.4
+ff_hot   0.6184   0.8927      274.4
+=======  =======  ==========  =================
 
-Under mismatch, vcm at tt ranges from 0.359 to 0.434 V over 30 fixed seeds
-(``make offset-seeds``).
+Under mismatch, at tt over 30 fixed seeds (``make offset-seeds``, same
+layout), vhold - vin has a mean of 354.38 mV and a sigma of 1.21 mV (351.89 to
+356.57 mV), and the held level a mean of 0.7612 V and a sigma of 16.3 mV,
+because vcm itself moves with the replica's mismatch.
+
+The held SFDR depends on how closely the driver holds vcm. The following
+table gives it for the driver's level moved from vcm, at ss_hot and at ff,
+85 C and 1.08 V, the two cases with least margin (``make review-runs`` on
+commit da4d9c9, extracted core, one run a level). It stays at least 60 dB from
+about -15 to +35 mV about vcm at both.
+
+==============  ===============  ==========================
+Level (mV)      ss_hot (dB)      ff, 85 C, 1.08 V (dB)
+==============  ===============  ==========================
+-60             58.52            50.17
+-40             62.09            55.03
+-20             63.64            59.39
+0               62.78            62.07
++20             61.33            62.16
++40             59.95            60.28
++60             58.70            57.87
+==============  ===============  ==========================
+
+The 0 mV figures are those of the CI run on a065b47 and of the crossing
+record, with the same core and testbenches.
 
 4 Performance
 -------------
@@ -124,8 +152,8 @@ input range at every corner. A negative input current flows out of vin into
 the source. Iin is the current in vin and Isub the substrate current. The
 figures come from the iin testbench (schematic, with the
 extracted loads) at its operating points, one run a corner (``make
-iin-corners``, with the iin deck of commit 68bbce7, which is the one of this
-datasheet's commit).
+iin-corners`` on commit 898feac, which gave the figures of the earlier run on
+commit 68bbce7 to the digits shown).
 
 =======  ==========  ==========  ==========  ==========  ==========  ==========
 Corner   Iin, -0.1   Iin, 0      Iin, +0.1   Isub, -0.1  Isub, 0     Isub, +0.1
@@ -147,24 +175,25 @@ which is negligible.
 
 The offset is the held output with the input at vcm, minus the bias
 replica's prediction of the buffer output (node vtop of the bias block),
-read 0.5 ns before the last track phase of a 1.25 us run. It is taken before
-trim, because the block has none. Over 30 fixed mismatch seeds at tt (``make
-offset-seeds``, offset deck of commit 68bbce7, extracted core) it is given
-in the following table.
+read 0.5 ns before the last track phase of the run. It is taken before trim,
+because the block has none. Over 30 fixed mismatch seeds at tt (``make
+offset-seeds``, extracted layout of commit 898feac) it is given in the
+following table, with vhold - vin from the same runs.
 
-==============  ==========
-Figure          Value
-==============  ==========
-Mean            -24.43 mV
-Sigma (n-1)     1.82 mV
-Least           -28.29 mV
-Greatest        -21.72 mV
-==============  ==========
+==============  ===========  =============
+Figure          Offset       vhold - vin
+==============  ===========  =============
+Mean            -25.49 mV    354.38 mV
+Sigma (n-1)     1.74 mV      1.21 mV
+Least           -29.95 mV    351.89 mV
+Greatest        -21.23 mV    356.57 mV
+==============  ===========  =============
 
-Most of the mean is the switch's pedestal, -21.4 mV at tt in the model's fit.
-Without mismatch, the offset is -24.24 mV at tt, -14.55 mV at ss_hot,
--15.51 mV at ss_cold, -35.21 mV at ff_cold and -36.65 mV at ff_hot (``make
-iin-corners``, one run a corner, extracted core).
+Most of the mean is the switch's pedestal. Without mismatch, the offset is
+-25.23 mV at tt, -15.19 mV at ss_hot, -15.95 mV at ss_cold, -36.55 mV at
+ff_cold and -38.14 mV at ff_hot (``make iin-corners``, same layout). The
+earlier figures with the bootstrap as a schematic were -24.43 mV of mean and
+1.82 mV of sigma.
 
 7 Power and area
 ----------------

@@ -465,3 +465,16 @@ its fix. All runs were schematic simulations in ngspice.
    does not ride on the resistor corner, or more supply. The case is left
    open in ``signoff/pending``.
 
+5.9 Held SFDR lost to the drawn clock generator's gap
+   The whole extracted top level gave 60.90 dB of held SFDR at ss_hot
+   against 62.78 dB with the bootstrap and clock generator as schematics,
+   and 60.69 dB at ff, 85 C and 1.08 V against 62.07 dB. The extracted clock
+   generator alone gave 63.20 dB at ss_hot and the extracted bootstrap alone
+   62.28 dB, so neither wiring by itself explains the loss. The drawn clock
+   generator's wiring on tlateb and tlate, driven by minimum inverters,
+   stretches the gap from phi_t's fall to phi_h's rise from 381 to 486 ps at
+   ss_hot. Doubling both late-phase inverters brings it to 417 ps there and
+   168 ps at ff_cold, and the held SFDR to 61.49 and 62.02 dB (one run each,
+   commit 61f071b). The mechanism in the gap, where the switch gate no longer
+   follows vout, was not isolated in a run.
+
