@@ -8,7 +8,7 @@ CORNER   ?= tt
 SIMDIR    = build/signoff/cacfol.sim
 EXTRACTED = build/layout/cacfol.merged.spice
 
-.PHONY: test packages pytest signoff pending sfdr model-spectrum window layout extract rules layout-plot crossings \
+.PHONY: test packages pytest signoff signoff-models signoff-drawn pending sfdr model-spectrum window layout extract rules layout-plot crossings \
         crossing-runs review-runs seed-runs level-runs boot-load datasheet-data iin-corners offset-seeds sfdr-frequency trackbw-plot spectrum-worst datasheet-tables clean
 
 # ----------------------------------------------------------------------------
@@ -24,9 +24,17 @@ packages:
 pytest: packages
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs whole, and the first failure is kept for the exit code
+# Every configuration runs whole, and any failure fails the target. The
+# models configuration takes most of the time, so the drawn blocks'
+# configurations run beside it, one after another, each output kept whole.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
+	@$(MAKE) --no-print-directory -k -j2 -O signoff-models signoff-drawn
+
+signoff-models:
+	signoff run signoff/cacfol.toml
+
+signoff-drawn:
+	@status=0; for config in $(filter-out signoff/cacfol.toml,$(CONFIGS)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 

@@ -63,9 +63,10 @@ vsteps steps 0 pwl(0 0 {steps_at+49.5n} 0 {steps_at+49.6n} {step}
 * ----------------------------------------------------------------------------
 
 .control
-* The fit keeps a 10 ps step, because at 20 ps its HD3 moved by 2.5 dB at
-* ff_hot while the transistor SFDR moved by 0.04 dB.
-tran 10p 4.92u 0 10p
+* At 20 ps the fitted HD3 moves by up to 2.5 dB at ff_hot against 10 ps, and
+* sfdr_error_db moved from 0.98 to 1.33 dB there and from 2.19 to 2.18 dB at
+* ss_cold, inside its 3 dB.
+tran 10p 4.92u 0 20p
 source $ROOT/benches/guard.ngs
 let input = v(src) - v(lvl)
 wrdata model_held.dat v(vhold) v(xdut.phi_t)

@@ -26,7 +26,7 @@ vstep  src  base pwl(0 -0.1 984.5n -0.1 984.6n 0.1 1084.5n 0.1 1084.6n -0.1)
 * ----------------------------------------------------------------------------
 
 .control
-tran 10p 1188.5n 0 20p
+tran 10p 1188.5n 0 30p
 source $ROOT/benches/guard.ngs
 wrdata settle.dat v(vhold) v(xdut.phi_t)
 wrdata settle_vout.dat v(xdut.vout) v(xdut.phi_t)

@@ -106,7 +106,7 @@ Testbench  Ramp        Level held at  Guard windows    Record
 sfdr       50 ns       0.9 us         0.57 to 0.9 us   last 128 held samples, from 0.96 us
 settle     20 ns       0.9 us         0.57 to 0.9 us   steps at 984.5 and 1084.5 ns, 3.25 ns into hold
 trackbw    20 ns       0.9 us         0.57 to 0.9 us   clock held in track from 0.95 us, last 100 ns
-power      20 ns       0.9 us         0.57 to 0.9 us   mean supply current from 0.95 to 1.05 us
+power      20 ns       0.5 us         none             mean supply current from 0.55 to 0.65 us
 offset     20 ns       0.9 us         0.57 to 0.9 us   last held sample before 1.15 us
 boot_load  20 ns       0.9 us         0.57 to 0.9 us   clock held in track from 0.95 us, last 100 ns
 =========  ==========  =============  ===============  ==============================================
@@ -115,7 +115,8 @@ boot_load  20 ns       0.9 us         0.57 to 0.9 us   clock held in track from 
 ------------------------
 
 The whole-circuit testbenches run the transient with a largest time step of
-20 ps and hold the input level at 0.9 us. They ran at 10 ps and 1.0 us
+20 ps (30 ps for settle) and hold the input level at 0.9 us (0.5 us for
+power). They ran at 10 ps and 1.0 us
 before, and the power testbench averaged over 16 clock periods. Each change
 was kept only where the testbenches gave, at ss_hot and ff_hot, a held SFDR
 within 0.3 dB, a settling error within 0.005 points and a track bandwidth
@@ -184,7 +185,7 @@ transfer deck repeats the sfdr testbench's stimulus up to the end of its
 record, and the transistor SFDR is measured there (the model document,
 section 2). The trials of the model testbench are listed in the following
 table. At 20 ps its fitted HD3 moved by 2.5 dB at ff_hot, so its transfer
-deck keeps 10 ps, and the final runs are of commit 6d27879. The model's
+deck kept 10 ps at first, and those runs are of commit 6d27879. The model's
 SFDR also moved by 0.4 dB between two 20 ps runs that differ only in the
 start-up and the deck's history before the sweep.
 
@@ -200,6 +201,21 @@ ff_hot   dafe513, 20 ps, sine part  68.150          68.974          0.824      3
 ff_hot   6d27879 at 20 ps           67.915          68.974          1.060      354.3
 ff_hot   6d27879, 10 ps, sine part  68.738          68.971          0.233      647.0
 =======  =========================  ==============  ==============  =========  =======
+
+Once the top level was drawn, the first CI run on a clean clone (commit
+61f071b) took 165.4 CPU-minutes and 32 min 8 s, with the model testbench at
+51 CPU-minutes. Three more savings were then tried on the whole extracted
+circuit against that run's figures, one run each on commit 61f071b with the
+testbench changed. The model's transfer deck at 20 ps gave sfdr_error_db of
+2.18 dB at ss_cold (2.19 dB at 10 ps) and 1.33 dB at ff_hot (0.98 dB), both
+inside the row's 3 dB, and was kept. The settle testbench at 30 ps gave
+0.0757, 0.0566 and 0.0129 % at ss_hot, ss_cold and ff_hot against 0.0762,
+0.0612 and 0.0125 %, with the same feedthrough, and was kept. The power
+testbench held at 0.5 us, with its mean over 0.55 to 0.65 us and no guard,
+gave 1.1879 mW at tt against 1.1932 mW (-0.44 %), and was kept, because the
+power does not depend on the last 0.1 mV of the input level. The sfdr
+testbench at 30 ps gave 61.72 dB at ss_hot against 61.49 dB and 70.37 dB at
+ff_hot against 69.86 dB, more than 0.3 dB, and stays at 20 ps.
 
 The final model testbench simulates 0.51 million time points at ss_hot
 against 0.62 million before (transfer and sfdr decks), so it needs about
