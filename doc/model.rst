@@ -61,10 +61,14 @@ so the bench measures the transistor SFDR on the held samples of that part in
 place of running the sfdr deck a second time. The sweep, tones and steps
 start 1.6 us later than when the deck held its level at 1.0 us and had no
 sine part. That is 128 clock periods and 59 periods of the tone, so every
-segment keeps its phase against both. The transfer deck keeps a 10 ps step
-where the other whole-circuit testbenches take 20 ps, because at 20 ps the
-fitted HD3 moved by 2.5 dB at ff_hot while the transistor SFDR moved by
-0.04 dB.
+segment keeps its phase against both. The transfer deck runs at a 20 ps
+step, as the sfdr testbench does. At 20 ps the fitted HD3 moves by up to
+2.5 dB at ff_hot against 10 ps while the transistor SFDR moves by 0.04 dB, so
+the model's agreement is a little looser there: sfdr_error_db was 1.33 dB at
+ff_hot against 0.98 dB, and 2.18 dB at ss_cold against 2.19 dB, on the drawn
+top level (measurement document, section 3). The model is fitted to the
+extraction of the drawn top cell, and its noise deck uses the drawn core's
+own extraction.
 
 The polynomial is fitted by least squares to the held samples of both halves
 of the sweep, less the first two after the fast ramp to -0.12 V, each set
