@@ -258,17 +258,23 @@ spectrum-worst: $(EXTRACTED)
 # e.g. make datasheet-tables RUN_DIR=/path/build/signoff RUN_NAME="the CI run of ..."
 RUN_DIR       ?= build/signoff
 RUN_NAME      ?= the signoff run in $(RUN_DIR)
-WHOLE_SOURCES  = $(foreach bench,sfdr trackbw settle power,--source "$(bench)=extracted core") \
+WHOLE_SOURCES  = $(foreach bench,sfdr trackbw settle power,--source "$(bench)=extracted layout") \
                  $(foreach bench,loop noise bwratio window,--source "$(bench)=schematic") \
-                 --source "model=extracted core, model"
+                 --source "model=extracted layout, model" --source "rules=drawn layout"
+BLOCK_TABLES   = bootstrap:bootstrap clockgen:clockgen top:power
 
 datasheet-tables:
 	$(PYTHON) datasheet/rows.py --title "$(RUN_NAME)" $(WHOLE_SOURCES) \
 	  $(RUN_DIR)/cacfol/spec/values.csv signoff/cacfol.limits.toml signoff/cacfol.toml > doc/datasheet_rows.rst.part
 	$(PYTHON) datasheet/rows.py --title "$(RUN_NAME)" --source "trackbw=extracted" \
 	  $(RUN_DIR)/core/spec/values.csv signoff/core.limits.toml > doc/datasheet_core_rows.rst.part
-	mv doc/datasheet_rows.rst.part doc/datasheet_rows.rst
-	mv doc/datasheet_core_rows.rst.part doc/datasheet_core_rows.rst
+	@set -e; for pair in $(BLOCK_TABLES); do \
+	  config=$${pair%%:*}; bench=$${pair#*:}; \
+	  $(PYTHON) datasheet/rows.py --title "$(RUN_NAME)" --source "$$bench=extracted" \
+	    $(RUN_DIR)/$$config/spec/values.csv signoff/$$config.limits.toml signoff/$$config.toml \
+	    > doc/datasheet_$${config}_rows.rst.part; \
+	done
+	@for part in doc/datasheet_*rows.rst.part; do mv $$part $${part%.part}; done
 	$(PYTHON) datasheet/sfdr_corner.py --limit 60 $(RUN_DIR)/cacfol/spec/values.csv doc/sfdr_corner.png
 
 # the core is drawn and extracted only when its netlist is missing

@@ -129,27 +129,44 @@ placement follows when a leaf changes.
 6 Checks
 --------
 
-The checks of the drawn core, from ``signoff run signoff/core.toml`` in the
-CI run on a clean clone of commit c1d518e, are given in the following table.
+Every drawn cell has a sign-off configuration of kind analog, which runs
+the PDK's KLayout DRC deck, LVS by Magic and Netgen against the cell's
+schematic files, and one short row on the cell alone. The results of the CI
+run on a clean clone of commit 7341e2b are given in the following table.
 
-==========================  =================================================
-Check                       Result
-==========================  =================================================
-DRC, PDK KLayout deck       0 errors (antenna and density rules not run)
-LVS, Magic and Netgen       match, 298 extracted devices
-LU.b and wide-metal space   every count 0 (``make rules``, project script)
-Layout fault                a dropped p-tap ring around the switch fails DRC
-                            on LU.b, with LVS still matching
-==========================  =================================================
+==================  ==========  ===============  ===========================================
+Configuration       DRC         LVS              Own row, worst over the corners
+==================  ==========  ===============  ===========================================
+core.toml           0 errors    match            track_bw 462.75 MHz at ss_hot
+bootstrap.toml      0 errors    match            k 0.913, device voltages 1.451 and 1.418 V
+clockgen.toml       0 errors    match            gaps 168.4 and 111.5 ps at ff_cold
+top.toml            0 errors    match            supply power 1.188 mW at tt
+==================  ==========  ===============  ===========================================
+
+Antenna and density rules are not run. The project's own counts of LU.b and
+the wide-metal spacing rules (``layout/rules.py``) run as the rules bench of
+``signoff/cacfol.toml`` on the drawn top cell, which holds every drawn cell,
+and every count is 0. The PDK's deck flags an LU.b case only when no part of
+an N+ shape lies within 20 um of a tie, and runs its wide-metal spacing with
+shielding, so the project's script counts both without those allowances.
+
+Two planted faults change a layout script. A dropped p-tap ring around the
+switch (``tests/faults/layout_no_switch_tie.patch``) fails DRC on LU.b in
+``signoff/core.toml`` with LVS still matching. The bootstrap's gate pull-down
+on vss (``tests/faults/bootstrap_gate_held.patch``) changes the schematic
+and the layout script alike, so LVS still matches, and the rebuilt
+extraction fails the hold_feedthrough row of ``signoff/cacfol.toml``.
 
 7 Extraction
 ------------
 
-Magic extracts one device a finger: 298 devices for the core. ``make
+Magic extracts one device a finger: 298 devices for the core, 75 for the
+bootstrap, 37 for the clock generator and 410 for the top cell. ``make
 extract`` runs ``signoff extract`` on ``layout/extract.toml`` and merges the
 fingers that share model, nets, length and finger width back into one device
-each (``layout/merge_fingers.py``), which gives 41 devices with the same wiring
-capacitance. Both sign-off configurations simulate that netlist. An sfdr run
+each (``layout/merge_fingers.py``), which gives 41, 34, 28 and 103 devices
+with the same wiring capacitance. ``make extract`` does so for every drawn
+cell from the one extraction configuration ``layout/extract.toml``. Both sign-off configurations simulate that netlist. An sfdr run
 of the whole track-and-hold at ss_cold with the merged extracted core took
 3 min 52 s of one core, against 3 min 45 s with the schematic core, on a
 loaded machine (layout of commit 709c2a0, before the resize of commit
@@ -179,3 +196,25 @@ this took that coupling from 23 to 11.8 fF and vout to d1 across M1 from
 80 fF to 41 fF. The block testbenches (loop, noise, bwratio,
 window, iin) load their ports with these totals, because they simulate the
 schematic of one block.
+
+The extracted nets of the top level that tie the cells together are given in
+the following table (``layout/net_caps.py`` on the merged top-level netlist,
+layout of commit 898feac). Each total holds the wiring inside the cells.
+
+=======  ========  ======================================================
+Net      Total fF  Parts
+=======  ========  ======================================================
+vout     146.3     core 115.2, bootstrap's vin_sw 27.6, top-level line
+gate     39.5      core 6.5, bootstrap 30.1, 36 um Metal2 line
+phi_t    57.3      clock generator 19.3, bootstrap 32.5, top-level line
+phi_tb   28.6      clock generator 5.0, bootstrap 18.2, top-level line
+phi_h    54.8      clock generator 26.0, bootstrap 27.1, top-level line
+phi_hb   17.0      clock generator 6.3, bootstrap 9.7, top-level line
+=======  ========  ======================================================
+
+The switch drawn alone with its two combs, extracted by Magic outside the
+project's build, gives 10.06 fF from source to drain, so the 10.1 fF of
+vout-to-vhold coupling of the core is the switch's own interleaved source
+and drain metal. It grows with the switch's width and is not cut; the
+hold_feedthrough row holds its effect.
+
