@@ -31,7 +31,7 @@ def plot(path, points, row, limit):
     axes.set_ylim(low - 3, max(values) + 3)
     axes.set_xlabel("corner")
     axes.set_ylabel(f"{row} ({', '.join(units)})")
-    axes.set_title("held samples, extracted core")
+    axes.set_title("held samples, extracted layout of the top cell")
     axes.grid(True, axis="y", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)

@@ -120,11 +120,14 @@ record, with the same core and testbenches.
 
 The following table gives every row of the specification and the project's
 own rows at every corner, with the margin of the worst value to its limit,
-from the CI run of ``.ci/run`` on a clean clone of commit a065b47 (``make
-datasheet-tables`` writes it from that run's values). A figure with a count
-in parentheses is the worst of that many fixed mismatch seeds. Rows marked
-"at vdd=1.08" ran at ff_hot with the supply at 1.08 V, a crossing of the
-specification's ranges. Stretch rows gate nothing.
+from the CI run of ``.ci/run`` on a clean clone of commit 4efafe5 (``make
+datasheet-tables`` writes it from that run's values). Whole-circuit rows
+simulate the extraction of the drawn top cell. A figure with a count in
+parentheses is the worst of that many fixed mismatch seeds. Rows marked "at
+vdd=1.08" ran at ff_hot with the supply at 1.08 V, a crossing of the
+specification's ranges. The rule rows count violations of the drawn top
+cell in one run of the rule script, which signoff repeats in every corner's
+column. Stretch rows gate nothing.
 
 .. include:: datasheet_rows.rst
 
@@ -135,10 +138,24 @@ of the swing. The held SFDR, which is the figure that matters to the
 quantizer, meets 60 dB at every corner and at that crossing. The stretch rows
 for SFDR (66 dB) and bandwidth extension (1.4) are missed.
 
-The drawn core alone, with its extraction, gives the following track-mode
-bandwidth (same CI run).
+Hold-mode feedthrough is vhold's movement from 1 ns after the switch opens
+to the read, over vout's movement in the same time, taken from the 0.2 V
+steps of the settle testbench. It is the row hold_feedthrough above, at
+most 1 %. Most of it is the switch's own source-drain coupling of 10.1 fF on
+the 2.2 pF of the held node.
+
+The drawn blocks, each with its own extraction, give the following rows of
+their own configurations (same CI run). The core's track bandwidth is taken
+with a bench source on the switch gate and 305 fF on vout for the
+bootstrap's load.
 
 .. include:: datasheet_core_rows.rst
+
+.. include:: datasheet_bootstrap_rows.rst
+
+.. include:: datasheet_clockgen_rows.rst
+
+.. include:: datasheet_top_rows.rst
 
 5 Input current
 ---------------
@@ -198,45 +215,46 @@ earlier figures with the bootstrap as a schematic were -24.43 mV of mean and
 7 Power and area
 ----------------
 
-Total supply power with the clock running is 1.148 to 1.179 mW at tt over
-8 fixed mismatch seeds, against at most 1.3 mW (same CI run, extracted core).
-It includes the bootstrap, the clock generator and the 50 uA reference.
+Total supply power with the clock running is 1.159 to 1.211 mW at tt over
+8 fixed mismatch seeds, against at most 1.3 mW (same CI run, extracted
+layout), and 1.188 mW without mismatch in the drawn top level's own row. It
+includes the bootstrap, the clock generator and the 50 uA reference.
 
-The drawn core (bias, buffer, switch and hold capacitor) is 150.8 by
-144.8 um, and signoff gives its area as 21,865 um2 (same CI run). It is DRC
-clean in the PDK's deck and matches its schematic in LVS. The bootstrap and
-the clock generator are not drawn yet.
+The drawn top cell is 294.9 by 144.8 um, and signoff gives its area as
+42,696 um2 (same CI run). It holds the core (21,865 um2), the bootstrap
+(10,962 um2) and the clock generator (1,189 um2). Every drawn cell is DRC
+clean in the PDK's deck and matches its schematic in LVS.
 
-.. figure:: layout_core.png
+.. figure:: layout_top.png
 
-   The drawn core (``make layout-plot``, layout of commit c1d518e, which is
-   the layout of this commit).
+   The drawn top level (``make layout-plot``, layout of commit 4efafe5): the
+   core on the left, the bootstrap above the clock generator on the right.
 
 8 Model
 -------
 
 The Python model (``model/``) predicts a held sample as
 y[n] = Av x + P(x) + e[n] with x = x(tn - tau(x(tn))). Its parameters are
-fitted at each corner to the extracted core by the model bench, and the same
-bench runs the transistor sfdr testbench for comparison. The following table
-gives its figures from the same CI run. The SFDR comparison uses the
+fitted at each corner to the extracted layout by the model bench, and the
+same bench runs the transistor sfdr testbench for comparison. The following
+table gives its figures from the same CI run, as the bench printed them. The SFDR comparison uses the
 noise-free 128-sample record of the transistor testbench, and the long record
 is 4096 samples with the noise term, which only the model can afford.
 
 ===================  ======  ======  =======  =======  ======  ======
 Figure               tt      ss_hot  ss_cold  ff_cold  ff_hot  Unit
 ===================  ======  ======  =======  =======  ======  ======
-Model SFDR           64.40   62.93   62.34    63.86    68.67   dB
-Transistor SFDR      65.20   62.78   64.42    65.23    68.91   dB
-Difference           0.79    0.16    2.08     1.36     0.24    dB
-Long-record SNDR     57.85   57.27   58.35    58.19    57.33   dB
-Long-record SFDR     64.77   63.25   62.58    64.16    69.37   dB
-Gain                 0.9815  0.9810  0.9801   0.9819   0.9827
-Pedestal             -21.4   -15.7   -15.8    -28.5    -28.5   mV
-Delay at vcm         -164    -283    -299     -96      -89     ps
-Delay spread         7.8     9.5     10.1     7.3      5.1     ps
-Settling constant    702     875     709      554      743     ps
-Noise (estimate)     77.1    78.8    65.6     73.1     89.2    uV rms
+Model SFDR           65.56   62.02   61.98    65.92    68.45   dB
+Transistor SFDR      65.71   61.73   64.16    66.23    69.78   dB
+Difference           0.15    0.29    2.18     0.30     1.33    dB
+Long-record SNDR     58.26   57.06   58.30    58.82    57.53   dB
+Long-record SFDR     65.98   62.29   62.22    66.35    69.14   dB
+Gain                 0.9826  0.9825  0.9813   0.9826   0.9834
+Pedestal             -22.7   -16.4   -16.5    -30.2    -30.2   mV
+Delay at vcm         -185    -326    -338     -108     -100    ps
+Delay spread         7.1     10.4    11.0     6.9      5.0     ps
+Settling constant    708     943     721      560      752     ps
+Noise (estimate)     75.7    77.6    64.6     71.6     87.5    uV rms
 kT/C                 43.8    45.7    36.9     40.6     50.4    uV rms
 Sampled capacitance  2.16    2.37    2.37     1.95     1.95    pF
 ===================  ======  ======  =======  =======  ======  ======
@@ -251,8 +269,8 @@ hold-capacitor fault.
 .. figure:: model_spectrum_ss_hot.png
 
    The model's 4096-sample spectrum at ss_hot, with noise (``make
-   model-spectrum CORNER=ss_hot`` on commit 9b96a9a, model fitted to the
-   extracted core): SFDR 63.25 dB, SNDR 57.27 dB.
+   model-spectrum CORNER=ss_hot`` on commit 4efafe5, model fitted to the
+   extracted layout): SFDR 62.29 dB, SNDR 57.06 dB.
 
 9 Curves
 ---------
@@ -261,21 +279,23 @@ hold-capacitor fault.
 
    Held spectrum at ss_hot, the corner with the lowest SFDR: 128 samples of
    a 0.2 Vpp, 36.875 MHz input at 80 MS/s (``make spectrum-worst`` on commit
-   fbe5d25, extracted core). SFDR 62.78 dB, SNDR 62.24 dB, HD2 limits it.
+   4efafe5, extracted layout). SFDR 61.49 dB, SNDR 60.89 dB, HD2 limits it
+   (HD3 -70.18 dBc).
 
 .. figure:: sfdr_corner.png
 
    Held SFDR at 36.875 MHz against corner, with the limit of 60 dB (``make
-   datasheet-tables`` from the CI run on commit a065b47, extracted core).
+   datasheet-tables`` from the CI run on a clean clone of commit 4efafe5,
+   extracted layout).
 
 .. figure:: sfdr_frequency.png
 
    Held SFDR and SNDR against input frequency at tt, on bins 5 to 59 of a
-   128-sample record (``make sfdr-frequency`` on commit fbe5d25, extracted
-   core). SFDR falls from 72.2 dB at 3.1 MHz to 65.2 dB at 36.9 MHz.
+   128-sample record (``make sfdr-frequency`` on commit 4efafe5, extracted
+   layout). SFDR falls from 76.73 dB at 3.1 MHz to 65.62 dB at 36.9 MHz.
 
 .. figure:: trackbw.png
 
    Track-mode gain from the source to vhold at tt, relative to 10 MHz
-   (``make trackbw-plot`` on commit fbe5d25, extracted core). The -3 dB
-   frequency is 552.2 MHz, with 0.8 dB of peaking near 200 MHz.
+   (``make trackbw-plot`` on commit 4efafe5, extracted layout). The -3 dB
+   frequency is 545.3 MHz, with 0.8 dB of peaking near 200 MHz.

@@ -335,3 +335,194 @@ table, each shown by a run.
      - minor
      - Met. Recorded with the crossing runs, where it is rerun.
      - ``make crossings``
+
+5 Review of the drawn core, the model and the datasheet
+-------------------------------------------------------
+
+The landed project was read as netlists, testbenches, layout scripts and
+waveforms, and its CI was run on a clean clone. The findings R17 to R25 and
+the plan finding P5, with their outcome, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Outcome and fix
+     - Covered by
+   * - R17
+     - The held-sample figures cannot tell a track-and-hold from a buffer: a
+       switch that never opened would pass sfdr, settling and function.
+     - serious
+     - The settle testbench prints feedthrough_pct, vhold's movement from
+       1 ns after the switch opens to the read over vout's, the worse of its
+       two steps, and the row hold_feedthrough holds it at most 1 % at every
+       corner: 0.423 to 0.514 % with the bootstrap as a schematic (commit
+       a1c2865) and 0.464 % at tt on the drawn top level (the tree of commit 63e751c).
+       The planted fault bootstrap_gate_held puts xmdn's gate on vss in the
+       schematic and the layout script alike, so the switch keeps conducting
+       in hold. Rebuilt and extracted, it read 54.18 % at tt while settling
+       still met its row (0.0304 %). The 10.1 fF of vout-to-vhold coupling
+       is the switch's own (finding 20).
+     - hold_feedthrough row; bootstrap_gate_held fault
+   * - R18
+     - The two 'tool:' rows were not true of signoff: a command bench with
+       no cell runs in a configuration of kind models without reading
+       $SIGNOFF_NETLIST.
+     - serious
+     - The rules bench and its twelve rows moved to signoff/cacfol.toml as a
+       command bench with no cell and no_corners, counting the drawn top
+       cell, which holds every drawn cell. The 'tool:' rows and the claim
+       that the kit's deck covers LU.b left the pending list. Finding 16 of
+       section 4 is withdrawn by this.
+     - rules bench of signoff/cacfol.toml; the switch_tie_dropped fault
+   * - R19
+     - Block testbenches stood an ideal source in for the bootstrap and left
+       out its load on vout.
+     - serious
+     - The seven block testbenches that drive the switch gate from a source
+       carry the bootstrap's track-mode load on vout as 305 fF of cparasitic.
+       The drawn bootstrap draws 226 to 274 fF at 100 MHz over the corners
+       (``make boot-load`` on the drawn leaf cells, commit 63e751c), and the
+       kit scales cparasitic by 0.9 at ff. The core's track_bw against the
+       whole-circuit trackbw is given in the datasheet, section 4.
+     - core track_bw, pm_track and snr rows
+   * - R20
+     - The mismatch rows and crossings missed the worst cases.
+     - serious
+     - ``make review-runs`` on commit da4d9c9 (extracted core, bootstrap and
+       clock generator as schematics). Met: sfdr over 8 seeds at ss_hot
+       (61.01 to 63.70 dB), settle over 8 seeds at ss_cold (worst
+       0.0858 %), sfdr at ff_wcs_hot (64.44 dB), noise at ss_bcs_hot
+       (58.31 dB) and at ff_hot_low (58.15 dB). Missed: sfdr over 8 seeds at
+       ff_hot_low (59.47 dB on seed 2), settle over 8 seeds at ss_bcs_cold
+       (0.1243 % worst, three seeds over 0.1 %) and sfdr at ff_wcs_hot_low
+       (48.02 dB). The ss_bcs_cold error is a slow tail of the bias nodes
+       vcn and vbn after the step (design failures, note 5.4). The three
+       misses stand in signoff/pending.
+     - make review-runs; signoff/pending
+   * - R21
+     - CI had no room for the drawn top level and the pseudo-differential
+       version.
+     - serious
+     - The whole-circuit testbenches run at a largest step of 20 ps (30 ps
+       for settle) with the input level held at 0.9 us (0.5 us for power),
+       the model's sine part replaces its own sfdr run, and the model's
+       transfer deck runs at 20 ps, each kept only within the asked
+       tolerances at ss_hot and ff_hot (measurement code document, section 3).
+       The first CI run with the drawn top level (clean clone of commit
+       61f071b) took 165.4 CPU-minutes and 32 min 8 s. The CI run on a clean
+       clone of commit 4efafe5, on the machine of this session, took
+       88.9 CPU-minutes (user 87.9 plus sys 1.0) and 15 min 23 s on 8 cores.
+       The two machines differ: its sfdr run at ss_hot took 167 s of wall
+       time, where runs of that testbench took 184 s of CPU time alone on the
+       earlier one, so the two counts do not measure the saving.
+     - ``time`` of .ci/run, in the README
+   * - R22
+     - The input level is handed to the buffer exactly, so a driver's level
+       error is nowhere reported.
+     - minor
+     - Held SFDR over the driver's level at ss_hot and at ff_hot_low,
+       ``make review-runs`` on commit da4d9c9: at least 60 dB from about
+       -45 to +35 mV about vcm at ss_hot and from about -15 to +45 mV at
+       ff_hot_low, so about -15 to +35 mV at both. The datasheet gives the
+       sweep and the output level at every corner.
+     - datasheet, sections 3 and 4
+   * - R23
+     - The offset was given only against the replica node, and vhold - vin
+       nowhere.
+     - minor
+     - The offset bench prints the held output and vhold - vin as well:
+       354.4 mV at tt with a sigma of 1.21 mV over 30 fixed seeds, 274 to
+       420 mV over the corners (drawn top level, commit 898feac).
+     - make offset-seeds, make iin-corners
+   * - R24
+     - The device-voltage rows did not cite their source and left out the
+       switch.
+     - minor
+     - The rows cite the SG13G2 process specification, section 2.1, and
+       take the switch's gate-source, gate-drain and drain-source voltages
+       into the same maxima, in the sfdr bench and in the bootstrap's own
+       bench.
+     - boot_vds and boot_vgs rows in signoff/cacfol.toml and
+       signoff/bootstrap.toml
+   * - R25
+     - The rule tests' GDS cases were committed.
+     - minor
+     - ``tests/cases/make_rule_cases.py`` draws them into a temporary folder
+       at test time, and the GDS files left the repository. The README's
+       main command now installs the Python packages and builds the layout
+       and its extraction on a fresh clone. Tried once so, on a fresh clone
+       of commit 4efafe5 with an empty HOME: ``make sfdr`` drew and extracted
+       every cell and printed 65.62 dB of SFDR at tt in 5 min 10 s. The
+       other command, ``make test``, ran so in the CI run on the same
+       commit.
+     - pytest (tests/test_rules.py)
+   * - P5
+     - Listing the top cell would hide cacfol_core from testbenches that
+       instantiate it alone, and the flat extraction renames inner nets.
+     - serious
+     - cacfol_core stays listed with its own extraction beside the top cell
+       cacfol in signoff/cacfol.toml, so the model's noise deck still finds
+       it. Inner probes use the flat names (xdut.xboot_top,
+       xdut.xcore_xbias_vtop), and the top cell labels vout, gate and the
+       four phases.
+     - sfdr, offset and model benches on the drawn top level
+
+6 Findings of the drawn top level
+---------------------------------
+
+The work that drew the bootstrap, the clock generator and the top level
+raised the cases in the following table, each shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Outcome and fix
+     - Covered by
+   * - 19
+     - Held SFDR at ff, 85 C and 1.08 V with wcs passives is 48.02 dB: Vtop
+       follows the rppd corner and closes M1's headroom.
+     - serious
+     - Not mended; open in signoff/pending (design failures, note 5.8).
+     - make review-runs
+   * - 20
+     - The vout-to-vhold coupling of 10.1 fF sits inside the switch: the
+       switch drawn alone with its combs extracts 10.06 fF from source to
+       drain, from the interleaved source and drain contacts of its 12
+       fingers.
+     - minor
+     - Left as it is, because it scales with the switch's width. The
+       feedthrough row holds it.
+     - hold_feedthrough row
+   * - 21
+     - The bootstrap's k taken as V(gate) - V(vin_sw) over vdd is 0.88 at
+       tt on the schematic, under the 0.9 that was asked, because the gate
+       reaches k (vdd + vin_sw).
+     - minor
+     - The bootstrap's row judges k as V(gate) / (vdd + V(vin_sw)), as in
+       architecture section 4, at least 0.9; the bench also prints the other
+       ratio.
+     - boot_k row of signoff/bootstrap.toml
+   * - 22
+     - With the bootstrap and clock generator drawn, held SFDR fell from
+       62.78 to 60.90 dB at ss_hot (one run at 10 ps, commit 7817724).
+       Neither drawn cell alone lowers it
+       much (62.28 dB with only the bootstrap drawn, 63.20 dB with only the
+       clock generator, 20 ps), both together give 60.93 dB. The drawn
+       clock generator stretched the gap from phi_t's fall to phi_h's rise
+       from 381 to 486 ps at ss_hot.
+     - serious
+     - The late-phase inverters of the clock generator are twice the
+       minimum, which brings the gap to 417 ps at ss_hot and 168 ps at
+       ff_cold (at least 150 ps), and held SFDR to 61.49 dB at ss_hot and
+       62.02 dB at ff_hot with 1.08 V (from 60.69 dB), one run each on
+       commit 61f071b. Design failures, note 5.9.
+     - sfdr rows; gap rows of signoff/clockgen.toml
+

@@ -22,7 +22,8 @@ committed.
 The picture is made by ``make layout-plot`` from the built GDS. The core is
 at the left, the bootstrap at the right with its boost capacitor nearest the
 switch, and the clock generator below the bootstrap. The sizes are given in
-the following table (signoff's area figures, layout of commit 898feac).
+the following table (signoff's area figures from the CI run on a clean clone
+of commit 4efafe5).
 
 ==================  ================  =========
 Cell                Size (um)         Area (um2)
@@ -132,13 +133,13 @@ placement follows when a leaf changes.
 Every drawn cell has a sign-off configuration of kind analog, which runs
 the PDK's KLayout DRC deck, LVS by Magic and Netgen against the cell's
 schematic files, and one short row on the cell alone. The results of the CI
-run on a clean clone of commit 7341e2b are given in the following table.
+run on a clean clone of commit 4efafe5 are given in the following table.
 
 ==================  ==========  ===============  ===========================================
 Configuration       DRC         LVS              Own row, worst over the corners
 ==================  ==========  ===============  ===========================================
 core.toml           0 errors    match            track_bw 462.75 MHz at ss_hot
-bootstrap.toml      0 errors    match            k 0.913, device voltages 1.451 and 1.418 V
+bootstrap.toml      0 errors    match            k 0.913, device voltages 1.453 and 1.418 V
 clockgen.toml       0 errors    match            gaps 168.4 and 111.5 ps at ff_cold
 top.toml            0 errors    match            supply power 1.188 mW at tt
 ==================  ==========  ===============  ===========================================

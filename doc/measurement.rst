@@ -216,6 +216,9 @@ gave 1.1879 mW at tt against 1.1932 mW (-0.44 %), and was kept, because the
 power does not depend on the last 0.1 mV of the input level. The sfdr
 testbench at 30 ps gave 61.72 dB at ss_hot against 61.49 dB and 70.37 dB at
 ff_hot against 69.86 dB, more than 0.3 dB, and stays at 20 ps.
+The CI run on a clean clone of commit 4efafe5, which holds all three,
+took 88.9 CPU-minutes and 15 min 23 s on 8 cores, on a faster machine than
+the first run's, so the two counts do not compare.
 
 The final model testbench simulates 0.51 million time points at ss_hot
 against 0.62 million before (transfer and sfdr decks), so it needs about

@@ -120,10 +120,11 @@ the row model_sfdr holds at 3 dB at every corner. ``python3 -m model.predict
 4 Results
 ---------
 
-In the CI run of ``.ci/run`` on a clean clone of commit a065b47, the model's
-SFDR was within 0.16 dB (ss_hot) to 2.08 dB (ss_cold) of the transistors',
-against at most 3 dB, and its 4096-sample SNDR was 57.27 to 58.35 dB. The
-model's figures at every corner are tabled in the datasheet, section 8.
+In the CI run of ``.ci/run`` on a clean clone of commit 4efafe5, with the
+model fitted to the extracted top cell, the model's SFDR was within 0.15 dB
+(tt) to 2.18 dB (ss_cold) of the transistors', against at most 3 dB, and its
+4096-sample SNDR was 57.06 to 58.82 dB. The model's figures at every corner
+are tabled in the datasheet, section 8.
 
 The planted fault hold_cap_quarter builds the hold capacitor from one of its
 four units, in the schematic and the layout alike. The following table gives

@@ -38,66 +38,79 @@ clk --------------------------->| cacfol_clockgen (drawn)  |                    
 ## 1 Results
 
 The table gives the worst value of every row over its corners and seeds, from
-the CI run of `.ci/run` on a clean clone of commit a065b47 (2026-12-25),
-which ran `signoff run signoff/cacfol.toml` and `signoff run signoff/core.toml`.
-Whole-circuit rows (sfdr, settle, trackbw, power) simulate the extracted
-core with the bootstrap and clock generator as schematics ("extracted"
-below). Block rows (loop, noise, bwratio, window) simulate the schematic of
-the buffer and bias with the extracted capacitance of their ports as loads
-("schematic"). Corners are tt, ss_hot, ss_cold, ff_cold and ff_hot; the
-mismatch rows ran 8 fixed seeds at the corner named. The model_sfdr row
-compares the Python model, fitted to the extracted core at each corner, with
-the transistors at the same corner. `doc/datasheet.rst` gives every row at
-every corner with its margin.
+the CI run of `.ci/run` on a clean clone of commit 4efafe5 (2026-12-26), which
+ran `signoff run` on `signoff/cacfol.toml` and on the four drawn blocks'
+configurations. Later commits change documents, a plot title and the wording
+of `signoff/pending` only. Whole-circuit rows (function, sfdr, settle,
+trackbw, power, feedthrough, device voltages, model) simulate the
+finger-merged extraction of the drawn top cell ("layout" below). Block rows
+(loop, noise, bwratio, window) simulate the schematic of the buffer and bias
+with the extracted capacitance of their ports and the bootstrap's measured
+load as loads ("schematic"). Each drawn block's own rows simulate that block's
+extraction ("layout"). Corners are tt, ss_hot, ss_cold, ff_cold and ff_hot;
+the mismatch rows ran 8 fixed seeds at the corner named. The model_sfdr row
+compares the Python model, fitted to the extracted top cell at each corner,
+with the transistors at the same corner. `doc/datasheet.rst` gives every row
+at every corner with its margin.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| SNDR of held samples, 0.2 Vpp at 36.875 MHz, 80 MS/s (function_tt) | at least 50 dB | 64.78 dB | tt | extracted | met |
-| held samples reproduce the sine, every corner (function) | at least 40 dB | 62.24 dB | ss_hot | extracted | met |
-| SFDR of held samples (sfdr) | at least 60 dB | 62.78 dB | ss_hot | extracted | met |
-| SFDR of held samples, 8 seeds (sfdr_mismatch) | at least 60 dB | 63.42 dB | ss_cold, seed 8 | extracted | met |
-| SFDR of held samples at ff, 85 C, 1.08 V (sfdr_low_supply, own row) | at least 60 dB | 62.07 dB | ff_hot at 1.08 V | extracted | met |
-| SFDR of held samples, stretch | at least 66 dB | 62.78 dB | ss_hot | extracted | missed stretch |
-| SNR, .noise and kT/C, an estimate (snr) | at least 57 dB | 58.00 dB | ff_hot | schematic | met |
-| track-mode bandwidth into the hold capacitor (track_bw) | at least 250 MHz | 457.5 MHz | ss_hot | extracted | met |
-| track-mode bandwidth of the core alone (core track_bw) | at least 250 MHz | 486.0 MHz | ss_hot | extracted | met |
-| error after a 0.2 V step, end of track (settling) | at most 0.1 % | 0.063 % | ss_cold | extracted | met |
-| settling, 8 seeds (settling_mismatch) | at most 0.1 % | 0.045 % | tt, seed 6 | extracted | met |
-| loop phase margin in track (pm_track) | at least 55 deg | 64.36 deg | ff_hot | schematic | met |
-| pm_track, 8 seeds (pm_track_mismatch) | at least 55 deg | 64.65 deg | tt, seed 4 | schematic | met |
+| SNDR of held samples, 0.2 Vpp at 36.875 MHz, 80 MS/s (function_tt) | at least 50 dB | 65.00 dB | tt | layout | met |
+| held samples reproduce the sine, every corner (function) | at least 40 dB | 60.89 dB | ss_hot | layout | met |
+| SFDR of held samples (sfdr) | at least 60 dB | 61.48 dB | ss_hot | layout | met |
+| SFDR of held samples, 8 seeds (sfdr_mismatch) | at least 60 dB | 62.70 dB | ss_cold, seed 7 | layout | met |
+| SFDR of held samples at ff, 85 C, 1.08 V (sfdr_low_supply, own row) | at least 60 dB | 62.02 dB | ff_hot at 1.08 V | layout | met |
+| SFDR of held samples, stretch | at least 66 dB | 61.48 dB | ss_hot | layout | missed stretch |
+| SNR, .noise and kT/C, an estimate (snr) | at least 57 dB | 58.16 dB | ff_hot | schematic | met |
+| track-mode bandwidth into the hold capacitor (track_bw) | at least 250 MHz | 453.0 MHz | ss_hot | layout | met |
+| track-mode bandwidth of the drawn core alone (core track_bw) | at least 250 MHz | 462.8 MHz | ss_hot | layout (core) | met |
+| error after a 0.2 V step, end of track (settling) | at most 0.1 % | 0.0757 % | ss_hot | layout | met |
+| settling, 8 seeds (settling_mismatch) | at most 0.1 % | 0.0390 % | tt, seed 4 | layout | met |
+| hold-mode feedthrough (hold_feedthrough, own row) | at most 1 % | 0.515 % | ff_hot | layout | met |
+| loop phase margin in track (pm_track) | at least 55 deg | 62.94 deg | ff_hot | schematic | met |
+| pm_track, 8 seeds (pm_track_mismatch) | at least 55 deg | 63.18 deg | tt, seed 4 | schematic | met |
 | loop phase margin in hold (pm_hold) | at least 55 deg | 76.06 deg | ff_hot | schematic | met |
 | bias reference loop phase margin (pm_bias, own row) | at least 55 deg | 64.67 deg | ff_hot | schematic | met |
-| bandwidth, gate-body over source-tied (bw_ratio) | at least 1.15 | 1.232 | tt | schematic | met |
-| bandwidth ratio, stretch | at least 1.4 | 1.232 | tt | schematic | missed stretch |
-| supply power, clock running, 8 seeds (power) | at most 1.3 mW | 1.179 mW | tt, seed 2 | extracted | met |
-| bootstrap drain-source voltage, supply ramp included (boot_vds, own row) | at most 1.5 V | 1.460 V | ff_cold | extracted | met |
-| bootstrap gate-source or gate-drain voltage (boot_vgs, own row) | at most 1.65 V | 1.461 V | ff_cold | extracted | met |
+| bandwidth, gate-body over source-tied (bw_ratio) | at least 1.15 | 1.224 | tt | schematic | met |
+| bandwidth ratio, stretch | at least 1.4 | 1.224 | tt | schematic | missed stretch |
+| supply power, clock running, 8 seeds (power) | at most 1.3 mW | 1.211 mW | tt, seed 5 | layout | met |
+| bootstrap and switch drain-source voltage, supply ramp included (boot_vds, own row) | at most 1.5 V | 1.455 V | ff_cold | layout | met |
+| bootstrap and switch gate-source or gate-drain voltage (boot_vgs, own row) | at most 1.65 V | 1.454 V | ff_cold | layout | met |
 | static HD2 of the buffer over +-0.1 V (buffer_static_hd2, own row) | at most -70 dBc | -62.45 dBc | ff_hot | schematic | missed, in `signoff/pending` |
 | the same at ff, 85 C, 1.08 V (buffer_static_hd2_low_supply, own row) | at most -70 dBc | -56.89 dBc | ff_hot at 1.08 V | schematic | missed, in `signoff/pending` |
-| model SFDR against transistor SFDR (model_sfdr) | at most 3 dB | 2.08 dB | ss_cold | extracted core, model | met |
+| model SFDR against transistor SFDR (model_sfdr) | at most 3 dB | 2.18 dB | ss_cold | layout, model | met |
+| bootstrap gate level k = V(gate) / (vdd + V(vin_sw)) (boot_k, bootstrap's own row) | at least 0.9 | 0.913 | ff_hot | layout (bootstrap) | met |
+| clock generator gap, track phase off to hold phase on (gap_track_hold, own row) | at least 150 ps | 168.4 ps | ff_cold | layout (clock generator) | met |
+| clock generator gap, hold phase off to track phase on (gap_hold_track, own row) | at least 90 ps | 111.5 ps | ff_cold | layout (clock generator) | met |
+| supply power of the drawn top cell (top_power, own row) | at most 1.3 mW | 1.188 mW | tt | layout (top cell) | met |
+| LU.b and wide-metal spacing counts of the top cell (12 rule rows, own rows) | 0 each | 0 | every row | layout | met |
 
 The two rows at ff_hot and 1.08 V keep a crossing case of `make crossings`.
-The drawn core is clean
-in the PDK's DRC deck, matches its schematic in LVS, and is 151.0 by 144.8 um
-(21,865 um2 from signoff). The project's LU.b and wide-metal spacing counts
-are zero (`make rules`); signoff cannot measure them as rows, which stand in
-`signoff/pending` with a reason that starts with 'tool:'. The three planted
-faults are caught: M1's well tied to vout fails bw_ratio, the hold capacitor
-built from one of its four units (schematic and layout alike) fails snr at
-ff_hot with 55.28 dB, and the dropped p-tap ring around the switch fails DRC
-on LU.b. Both configurations end in SIGNOFF OPEN, because the two static HD2
-rows and the two 'tool:' rows stand in `signoff/pending`.
+Every drawn cell (core, bootstrap, clock generator and top cell) is clean in
+the PDK's DRC deck and matches its schematic in LVS. The top cell is 294.9 by
+144.8 um, 42,696 um2 from signoff. The four planted faults are caught: M1's
+well tied to vout fails bw_ratio, the hold capacitor built from one of its
+four units (schematic and layout alike) fails snr, the bootstrap's gate
+pull-down tied to vss (schematic and layout alike) fails hold_feedthrough,
+and the dropped p-tap ring around the switch fails DRC on LU.b. The models
+configuration ends in SIGNOFF OPEN, because the two static HD2 rows stand in
+`signoff/pending`; the four drawn blocks' configurations end in SIGNOFF PASS.
+The runs outside CI left four misses, also listed in `signoff/pending`: held
+SFDR over 8 seeds at ff, 85 C and 1.08 V (59.47 dB on one seed), settling
+over 8 seeds at ss with bcs passives and -40 C (0.1243 %), held SFDR at ff,
+85 C and 1.08 V with wcs passives (48.02 dB), and the core's track bandwidth
+3.33 % above the whole circuit's at ff_hot, against the 3 % asked.
 
-![Drawn core](doc/layout_core.png)
+![Drawn top level](doc/layout_top.png)
 
-The drawn core, from `make layout-plot` (layout of commit c1d518e, unchanged
-since).
+The drawn top cell, from `make layout-plot` (layout of commit 4efafe5): the
+core on the left, the bootstrap and the clock generator on the right.
 
 ![Spectrum of held samples at tt](doc/spectrum_tt.png)
 
-The spectrum of 128 held samples at tt (`make sfdr` on commit a065b47,
-extracted core): SFDR 65.20 dB, SNDR 64.78 dB, HD2 -65.20 dBc at 6.25 MHz,
-HD3 -76.22 dBc.
+The spectrum of 128 held samples at tt (`make sfdr` on a fresh clone of
+commit 4efafe5, extracted layout): SFDR 65.62 dB, SNDR 65.00 dB, HD2
+-65.62 dBc at 6.25 MHz, HD3 -75.61 dBc.
 
 ## 2 Blocks
 
@@ -148,11 +161,13 @@ also counts the project's layout rules):
     make test
 
 `.ci/run` installs what the tests use and runs `make test`. On a clean clone
-of commit a065b47 with an empty HOME it took 23 min 34 s on 8 cores and
-154.0 CPU-minutes (user 152.4 plus sys 1.6 of `time`), against a budget of
-200 CPU-minutes, because a later machine may have only 2 cores. The model
-bench, which also runs its own sfdr testbench, takes about 9 CPU-minutes a
-corner of that.
+of commit 4efafe5 with an empty HOME it took 15 min 23 s on 8 cores and
+88.9 CPU-minutes (user 87.9 plus sys 1.0 of `time`), against a budget of
+200 CPU-minutes, because a later machine may have only 2 cores. The first
+CI run with the drawn top level (commit 61f071b) took 165.4 CPU-minutes on
+an earlier, slower machine, before the model, settle and power testbenches
+were shortened (measurement code document, section 3). The models
+configuration takes most of it, about 12 minutes of wall time on 8 cores.
 
 Other targets are given in the following table.
 
