@@ -1,0 +1,29 @@
+* ----------------------------------------------------------------------------
+* cacfol_pd_core.spice    two slices on one bias, bottom-plate sampled
+* ----------------------------------------------------------------------------
+
+.subckt cacfol_pd_core vdd vss vinp vinn vholdp vholdn iref vcm voutp voutn
++ gatep gaten phi_b phi_bb
+
+* ----------------------------------------------------------------------------
+* Shared bias
+* ----------------------------------------------------------------------------
+
+* vbn carries both buffers' sink gates and bypass capacitors
+xbias   vdd vss iref vbn vcn vcm vbn                cacfol_bias
+
+* ----------------------------------------------------------------------------
+* Slices
+* ----------------------------------------------------------------------------
+
+xfvfp   vdd vss vinp voutp xp xp vbn vcn            cacfol_fvf
+xswp    voutp vholdp gatep vss                      cacfol_switch
+xholdp  vholdp botp                                 cacfol_hold_cap
+xbotp   botp phi_b phi_bb vss                       cacfol_bottom_switch
+
+xfvfn   vdd vss vinn voutn xn xn vbn vcn            cacfol_fvf
+xswn    voutn vholdn gaten vss                      cacfol_switch
+xholdn  vholdn botn                                 cacfol_hold_cap
+xbotn   botn phi_b phi_bb vss                       cacfol_bottom_switch
+
+.ends cacfol_pd_core
