@@ -12,6 +12,13 @@
 * vbn carries both buffers' sink gates and bypass capacitors
 xbias   vdd vss iref vbn vcn vcm vbn                cacfol_bias
 
+* Second follower load. Two buffers double vbn's capacitance, and with the
+* follower's 2 uA the reference loop's second pole halved and its margin fell
+* to 50.5 deg at ff_hot. A copy of the bias block's own load doubles the
+* follower's current and its gm, which puts that pole back where one buffer
+* has it for 2.5 uA more at tt.
+xmdv    vbn     vbn     vss  vss  sg13_lv_nmos w=1u l=0.5u ng=1   $ equal to xbias.xmd
+
 * ----------------------------------------------------------------------------
 * Slices
 * ----------------------------------------------------------------------------

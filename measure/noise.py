@@ -160,6 +160,7 @@ def measure(arguments):
     parser = Parser(prog="measure.noise")
     parser.add_argument("--group", action="append", default=[], type=str)
     parser.add_argument("--tolerance", type=float, default=0.01)
+    parser.add_argument("--prefix", default="")
     parser.add_argument("file")
     options = parser.parse_args(arguments)
     groups = [group_spec(text) for text in options.group]
@@ -167,8 +168,12 @@ def measure(arguments):
     if len(set(labels)) != len(labels) or "other" in labels or "sum" in labels:
         raise MeasureError("group names must differ and may not be other or sum")
 
+    if options.prefix and not re.fullmatch(r"[a-z][a-z0-9_]*_", options.prefix):
+        raise MeasureError(f"prefix must be lower case and end in _: {options.prefix!r}")
+
     names, table = read_raw(options.file)
     figures = grouped_noise(names, table, groups, options.tolerance)
+    figures = {options.prefix + key: value for key, value in figures.items()}
     for key, value in sorted(figures.items(), key=lambda item: -item[1]):
         print(f"{key:24s} {value:9.3f} uV", file=sys.stderr)
     return figures

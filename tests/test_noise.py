@@ -113,3 +113,20 @@ def test_overlapping_groups_fail(run_measure, tmp_path):
                          folder=tmp_path)
     assert result.returncode != 0
     assert "falls in groups" in result.stderr
+
+
+def test_prefix_names_every_figure(run_measure, tmp_path):
+    (tmp_path / "noise.raw").write_text(raw_text(known_columns()))
+    plain = run_measure("noise", *GROUPS, "noise.raw", folder=tmp_path)
+    named = run_measure("noise", *GROUPS, "--prefix", "se_", "noise.raw", folder=tmp_path)
+    assert named.returncode == 0, named.stderr
+    assert named.figures == {f"se_{key}": value for key, value in plain.figures.items()}
+
+
+@pytest.mark.parametrize("prefix", ["se", "SE_", "1_"])
+def test_bad_prefix_fails(run_measure, tmp_path, prefix):
+    (tmp_path / "noise.raw").write_text(raw_text(known_columns()))
+    result = run_measure("noise", *GROUPS, "--prefix", prefix, "noise.raw", folder=tmp_path)
+    assert result.returncode != 0
+    assert result.figures == {}
+    assert "prefix" in result.stderr
