@@ -15,7 +15,7 @@ xclk   vdd vss clk phi_t phi_tb phi_h phi_hb                  cacfol_clockgen
 * Delayed phases
 * ----------------------------------------------------------------------------
 
-* tdb rises a recovery time after phi_t falls
+* tdb rises once vout has recovered from the kick of phi_t's fall
 xtd1n td1 phi_t vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum, sets the delay
 xtd1p td1 phi_t vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ minimum, sets the delay
 xtd2n td2 td1   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -32,8 +32,8 @@ xtd7n tdb td6   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xtd7p tdb td6   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 
 * hd rises a lead after phi_h, and hdb falls a return delay later still.
-* Most of the lead is an RC section, which adds about the same delay at every
-* corner, where an inverter's delay grows 2.5 times from ff_cold to ss_hot.
+* Most of the lead is an RC section, whose delay grows less from ff_cold to
+* ss_hot than an inverter chain's, which grows 2.5 times.
 xhd1n hd1  phi_h vss vss sg13_lv_nmos w=2u  l=0.13u ng=1   $ drives the RC, well below its R
 xhd1p hd1  phi_h vdd vdd sg13_lv_pmos w=4u  l=0.13u ng=1   $ drives the RC, well below its R
 xhdr  hd1  hdrc  vss rppd w=1u l=17u                       $ 4.4 kohm
