@@ -127,6 +127,10 @@ let t_hfall_p = -1
 let t_hfall_n = -1
 let t_trise_p = -1
 let t_trise_n = -1
+let t_hlow_p  = -1
+let t_hlow_n  = -1
+let t_tlow_p  = -1
+let t_tlow_n  = -1
 
 * Threshold of each switch at its level
 let ion = -0.1e-6 * 60 / 0.13
@@ -166,8 +170,13 @@ meas tran t_hfall_p when v(phi_hp) = $&half   fall = 1 td = $&clock_rise
 meas tran t_hfall_n when v(phi_hn) = $&half   fall = 1 td = $&clock_rise
 meas tran t_trise_p when v(phi_tp) = $&half   rise = 1 td = $&clock_rise
 meas tran t_trise_n when v(phi_tn) = $&half   rise = 1 td = $&clock_rise
+let low = 0.2 * half
+meas tran t_hlow_p  when v(phi_hp) = $&low    fall = 1 td = $&clock_rise
+meas tran t_hlow_n  when v(phi_hn) = $&low    fall = 1 td = $&clock_rise
+meas tran t_tlow_p  when v(phi_tp) = $&low    rise = 1 td = $&clock_rise
+meas tran t_tlow_n  when v(phi_tn) = $&low    rise = 1 td = $&clock_rise
 
-foreach time t_b_fall t_b_rise t_open_p t_open_n t_tfall_p t_tfall_n t_hrise_p t_hrise_n t_hfall_p t_hfall_n t_trise_p t_trise_n
+foreach time t_b_fall t_b_rise t_open_p t_open_n t_tfall_p t_tfall_n t_hrise_p t_hrise_n t_hfall_p t_hfall_n t_trise_p t_trise_n t_hlow_p t_hlow_n t_tlow_p t_tlow_n
   if $time < 0
     echo "Error: $time not found"
     let found = 0
@@ -199,6 +208,7 @@ let bp_return       = min(bp_return_p, bp_return_n)
 let bp_delay        = 1e12 * (t_b_fall - max(t_tfall_p, t_tfall_n))
 let gap_track_hold  = 1e12 * min(t_hrise_p - t_tfall_p, t_hrise_n - t_tfall_n)
 let gap_hold_track  = 1e12 * min(t_trise_p - t_hfall_p, t_trise_n - t_hfall_n)
+let gap_low         = 1e12 * min(t_tlow_p - t_hlow_p, t_tlow_n - t_hlow_n)
 let vth_p_mv        = 1e3 * vth_p
 let vth_n_mv        = 1e3 * vth_n
 let bp_high_min_v   = bp_high_min
@@ -216,6 +226,12 @@ echo "bp_return_ps = $&bp_return"
 echo "bp_high_min_v = $&bp_high_min_v"
 echo "gap_track_hold_ps = $&gap_track_hold"
 echo "gap_hold_track_ps = $&gap_hold_track"
-echo "phase_power_uw = $&phase_power_uw"
+echo "gap_hold_track_low_ps = $&gap_low"
+* a supply current of the wrong sign would read as negative power
+if iphase > 0
+  echo "phase_power_uw = $&phase_power_uw"
+else
+  echo "Error: phase generator's supply current has the wrong sign"
+end
 .endc
 .end

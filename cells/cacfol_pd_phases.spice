@@ -31,7 +31,7 @@ xtd6p td6 td5   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xtd7n tdb td6   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xtd7p tdb td6   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 
-* hd rises a lead after phi_h, and hdb falls a return delay later still.
+* hd rises a lead after phi_h
 * Most of the lead is an RC section, whose delay grows less from ff_cold to
 * ss_hot than an inverter chain's, which grows 2.5 times.
 xhd1n hd1  phi_h vss vss sg13_lv_nmos w=2u  l=0.13u ng=1   $ drives the RC, well below its R
@@ -41,13 +41,10 @@ xhdc  hdrc vss   cap_cmim w=2.5u l=2.5u                    $ 9 fF, RC near 60 ps
 xhd2n hd   hdrc  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1  $ drives both slices' NANDs
 xhd2p hd   hdrc  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1  $ drives both slices' NANDs
 
-xhr1n hdb hd    vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum, sets the return
-xhr1p hdb hd    vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ minimum, sets the return
-
 * Clock term
 * clkl is high from the fall of clk until its rise, which comes well before
-* phi_h falls. It keeps phi_b high across the hold-to-track gap, where hdb
-* has already risen and tdb not yet fallen.
+* phi_h falls. It clears the return latch and keeps phi_b high across the
+* hold-to-track edge, where tdb has not yet fallen.
 xckn  clkl clk   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ small load on the 50 ohm clock
 xckp  clkl clk   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ small load on the 50 ohm clock
 
@@ -55,14 +52,35 @@ xckp  clkl clk   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ small load on the 5
 * Bottom-plate phase
 * ----------------------------------------------------------------------------
 
-* phi_b is low only while clkl, tdb and hdb are all high: from the delayed
-* fall of phi_t until the delayed rise of phi_h.
+* Return latch
+* done is set once both slices' hold phases and phi_bb are high, so phi_b
+* returns after both input switches have opened and never before it has
+* fallen. The clock term clears it in track.
+xds1n sdone  phi_hp ds1   vss sg13_lv_nmos w=1.5u l=0.13u ng=1  $ NAND3, one input on each slice
+xds2n ds1    phi_hn ds2   vss sg13_lv_nmos w=1.5u l=0.13u ng=1  $ NAND3, one input on each slice
+xds3n ds2    phi_bb vss   vss sg13_lv_nmos w=1.5u l=0.13u ng=1  $ NAND3, one input on each slice
+xds1p sdone  phi_hp vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ NAND3 pull-up
+xds2p sdone  phi_hn vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ NAND3 pull-up
+xds3p sdone  phi_bb vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ NAND3 pull-up
+
+xdl1n done   sdone  dl1   vss sg13_lv_nmos w=1u   l=0.13u ng=1  $ cross-coupled NAND
+xdl2n dl1    doneb  vss   vss sg13_lv_nmos w=1u   l=0.13u ng=1  $ cross-coupled NAND
+xdl1p done   sdone  vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ cross-coupled NAND
+xdl2p done   doneb  vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ cross-coupled NAND
+xdl3n doneb  done   dl3   vss sg13_lv_nmos w=2u   l=0.13u ng=1  $ drives the window NAND
+xdl4n dl3    clkl   vss   vss sg13_lv_nmos w=2u   l=0.13u ng=1  $ drives the window NAND
+xdl3p doneb  done   vdd   vdd sg13_lv_pmos w=2u   l=0.13u ng=1  $ drives the window NAND
+xdl4p doneb  clkl   vdd   vdd sg13_lv_pmos w=2u   l=0.13u ng=1  $ drives the window NAND
+
+* Window
+* phi_b is low only while clkl, tdb and doneb are all high: from the delayed
+* fall of phi_t until the latch is set.
 xbw1n bw   clkl  bw1  vss sg13_lv_nmos w=3u l=0.13u ng=1   $ NAND3 pull-down stack
 xbw2n bw1  tdb   bw2  vss sg13_lv_nmos w=3u l=0.13u ng=1   $ NAND3 pull-down stack
-xbw3n bw2  hdb   vss  vss sg13_lv_nmos w=3u l=0.13u ng=1   $ NAND3 pull-down stack
-xbw1p bw   clkl  vdd  vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ NAND3 pull-up
-xbw2p bw   tdb   vdd  vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ NAND3 pull-up
-xbw3p bw   hdb   vdd  vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ NAND3 pull-up
+xbw3n bw2  doneb vss  vss sg13_lv_nmos w=3u l=0.13u ng=1   $ NAND3 pull-down stack
+xbw1p bw   clkl  vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ NAND3 pull-up
+xbw2p bw   tdb   vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ NAND3 pull-up
+xbw3p bw   doneb vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ NAND3 pull-up
 
 xbb1n bwb  bw    vss vss sg13_lv_nmos w=4u  l=0.13u ng=1   $ fan-out 4 to the driver
 xbb1p bwb  bw    vdd vdd sg13_lv_pmos w=8u  l=0.13u ng=2   $ fan-out 4 to the driver
