@@ -36,7 +36,7 @@ xtd7p tdb td6   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 * ss_hot than an inverter chain's, which grows 2.5 times.
 xhd1n hd1  phi_h vss vss sg13_lv_nmos w=2u  l=0.13u ng=1   $ drives the RC, well below its R
 xhd1p hd1  phi_h vdd vdd sg13_lv_pmos w=4u  l=0.13u ng=1   $ drives the RC, well below its R
-xhdr  hd1  hdrc  vss rppd w=1u l=17u                       $ 4.4 kohm
+xhdr  hd1  hdrc  vss rppd w=1u l=19u                       $ 4.9 kohm
 xhdc  hdrc vss   cap_cmim w=2.5u l=2.5u                    $ 9 fF, RC near 60 ps with the gates
 xhd2n hd   hdrc  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1  $ drives both slices' NANDs
 xhd2p hd   hdrc  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1  $ drives both slices' NANDs
@@ -56,21 +56,21 @@ xckp  clkl clk   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ small load on the 5
 * done is set once both slices' hold phases and phi_bb are high, so phi_b
 * returns after both input switches have opened and never before it has
 * fallen. The clock term clears it in track.
-xds1n sdone  phi_hp ds1   vss sg13_lv_nmos w=1.5u l=0.13u ng=1  $ NAND3, one input on each slice
-xds2n ds1    phi_hn ds2   vss sg13_lv_nmos w=1.5u l=0.13u ng=1  $ NAND3, one input on each slice
-xds3n ds2    phi_bb vss   vss sg13_lv_nmos w=1.5u l=0.13u ng=1  $ NAND3, one input on each slice
-xds1p sdone  phi_hp vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ NAND3 pull-up
-xds2p sdone  phi_hn vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ NAND3 pull-up
-xds3p sdone  phi_bb vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ NAND3 pull-up
+xds1n sdone  phi_hp ds1   vss sg13_lv_nmos w=3u   l=0.13u ng=1  $ NAND3, one input on each slice
+xds2n ds1    phi_hn ds2   vss sg13_lv_nmos w=3u   l=0.13u ng=1  $ NAND3, one input on each slice
+xds3n ds2    phi_bb vss   vss sg13_lv_nmos w=3u   l=0.13u ng=1  $ NAND3, one input on each slice
+xds1p sdone  phi_hp vdd   vdd sg13_lv_pmos w=2u   l=0.13u ng=1  $ NAND3 pull-up
+xds2p sdone  phi_hn vdd   vdd sg13_lv_pmos w=2u   l=0.13u ng=1  $ NAND3 pull-up
+xds3p sdone  phi_bb vdd   vdd sg13_lv_pmos w=2u   l=0.13u ng=1  $ NAND3 pull-up
 
-xdl1n done   sdone  dl1   vss sg13_lv_nmos w=1u   l=0.13u ng=1  $ cross-coupled NAND
-xdl2n dl1    doneb  vss   vss sg13_lv_nmos w=1u   l=0.13u ng=1  $ cross-coupled NAND
-xdl1p done   sdone  vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ cross-coupled NAND
-xdl2p done   doneb  vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ cross-coupled NAND
-xdl3n doneb  done   dl3   vss sg13_lv_nmos w=2u   l=0.13u ng=1  $ drives the window NAND
-xdl4n dl3    clkl   vss   vss sg13_lv_nmos w=2u   l=0.13u ng=1  $ drives the window NAND
-xdl3p doneb  done   vdd   vdd sg13_lv_pmos w=2u   l=0.13u ng=1  $ drives the window NAND
-xdl4p doneb  clkl   vdd   vdd sg13_lv_pmos w=2u   l=0.13u ng=1  $ drives the window NAND
+xdl1n done   sdone  dl1   vss sg13_lv_nmos w=2u   l=0.13u ng=1  $ cross-coupled NAND
+xdl2n dl1    doneb  vss   vss sg13_lv_nmos w=2u   l=0.13u ng=1  $ cross-coupled NAND
+xdl1p done   sdone  vdd   vdd sg13_lv_pmos w=2u   l=0.13u ng=1  $ cross-coupled NAND
+xdl2p done   doneb  vdd   vdd sg13_lv_pmos w=2u   l=0.13u ng=1  $ cross-coupled NAND
+xdl3n doneb  done   dl3   vss sg13_lv_nmos w=3u   l=0.13u ng=1  $ drives the window NAND
+xdl4n dl3    clkl   vss   vss sg13_lv_nmos w=3u   l=0.13u ng=1  $ drives the window NAND
+xdl3p doneb  done   vdd   vdd sg13_lv_pmos w=3u   l=0.13u ng=1  $ drives the window NAND
+xdl4p doneb  clkl   vdd   vdd sg13_lv_pmos w=3u   l=0.13u ng=1  $ drives the window NAND
 
 * Window
 * phi_b is low only while clkl, tdb and doneb are all high: from the delayed
@@ -82,7 +82,7 @@ xbw1p bw   clkl  vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ NAND3 pull-up
 xbw2p bw   tdb   vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ NAND3 pull-up
 xbw3p bw   doneb vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ NAND3 pull-up
 
-xbb1n bwb  bw    vss vss sg13_lv_nmos w=4u  l=0.13u ng=1   $ fan-out 4 to the driver
+xbb1n bwb  bw    vss vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ fan-out 4 to the driver
 xbb1p bwb  bw    vdd vdd sg13_lv_pmos w=8u  l=0.13u ng=2   $ fan-out 4 to the driver
 
 * The fall of phi_b is the sampling instant, so the pull-down is twice the
