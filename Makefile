@@ -8,7 +8,7 @@ CORNER   ?= tt
 SIMDIR    = build/signoff/cacfol.sim
 EXTRACTED = build/layout/cacfol.merged.spice
 
-.PHONY: test packages pytest signoff signoff-models signoff-drawn pending sfdr model-spectrum window layout extract rules layout-plot crossings \
+.PHONY: test packages pytest signoff signoff-models signoff-pd signoff-drawn pending sfdr model-spectrum window layout extract rules layout-plot crossings pd-crossings pd-crossing-runs \
         crossing-runs review-runs seed-runs level-runs boot-load datasheet-data iin-corners offset-seeds sfdr-frequency trackbw-plot spectrum-worst datasheet-tables clean
 
 # ----------------------------------------------------------------------------
@@ -24,17 +24,21 @@ packages:
 pytest: packages
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole, and any failure fails the target. The
-# models configuration takes most of the time, so the drawn blocks'
-# configurations run beside it, one after another, each output kept whole.
+# Every configuration runs whole, and any failure fails the target. The two
+# models configurations take most of the time, so they run beside each other
+# and beside the drawn blocks' configurations, which run one after another,
+# each output kept whole.
 signoff:
-	@$(MAKE) --no-print-directory -k -j2 -O signoff-models signoff-drawn
+	@$(MAKE) --no-print-directory -k -j3 -O signoff-models signoff-pd signoff-drawn
 
 signoff-models:
 	signoff run signoff/cacfol.toml
 
+signoff-pd:
+	signoff run signoff/cacfol_pd.toml
+
 signoff-drawn:
-	@status=0; for config in $(filter-out signoff/cacfol.toml,$(CONFIGS)); do \
+	@status=0; for config in $(filter-out signoff/cacfol.toml signoff/cacfol_pd.toml,$(CONFIGS)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
@@ -137,6 +141,43 @@ $(CROSSDIR)/sfdr.%_amp.txt: $(CROSSINGS)
 
 $(CROSSDIR)/%.txt: $(CROSSINGS)
 	$(call cross_run,$(word 1,$(subst ., ,$*)),$(word 2,$(subst ., ,$*)))
+
+# The pseudo-differential version's crossings: its short benches at ff, 85 C
+# and 1.08 V and against the passives, the sfdr bench at ff, 85 C and 1.08 V,
+# with 0.12 V on each input at ss_hot and ff_hot, and with both inputs 20 mV
+# above vcm at ss_hot
+PD_CROSSINGS     = crossings/pd_crossings.toml
+PD_CROSSDIR      = build/pd_crossings
+PD_CROSS_CORNERS = ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+PD_CROSS_RUNS    = $(foreach bench,pd_timing pd_loop pd_noise pd_settle pd_sfdr,$(PD_CROSSDIR)/$(bench).ff_hot_low.txt) \
+                   $(foreach corner,$(PD_CROSS_CORNERS),$(foreach bench,pd_timing pd_loop pd_settle,$(PD_CROSSDIR)/$(bench).$(corner).txt)) \
+                   $(foreach corner,ss_hot ff_hot,$(PD_CROSSDIR)/pd_sfdr.$(corner)_amp.txt) \
+                   $(PD_CROSSDIR)/pd_sfdr.ss_hot_common.txt
+
+define pd_cross_run
+	@mkdir -p $(PD_CROSSDIR)
+	@command="$(strip signoff sim $(PD_CROSSINGS) $(1) --corner $(2) --samples 0 -j 1 $(3) --out $(PD_CROSSDIR)/runs/$(basename $(notdir $@)))"; \
+	  echo "$$ $$command" > $@.part; echo "$$ $$command"; \
+	  $$command >> $@.part 2>&1; echo "exit = $$?" >> $@.part
+	@mv $@.part $@
+endef
+
+# not run by CI; at most three at once
+pd-crossings:
+	$(MAKE) -j3 pd-crossing-runs
+	$(PYTHON) crossings/table.py $(PD_CROSS_RUNS) > $(PD_CROSSDIR)/table.rst
+	cat $(PD_CROSSDIR)/table.rst
+
+pd-crossing-runs: $(PD_CROSS_RUNS)
+
+$(PD_CROSSDIR)/pd_sfdr.%_amp.txt: $(PD_CROSSINGS)
+	$(call pd_cross_run,pd_sfdr,$*,--at amp=$(CROSS_AMP))
+
+$(PD_CROSSDIR)/pd_sfdr.%_common.txt: $(PD_CROSSINGS)
+	$(call pd_cross_run,pd_sfdr,$*,--at offset=0.02)
+
+$(PD_CROSSDIR)/%.txt: $(PD_CROSSINGS)
+	$(call pd_cross_run,$(word 1,$(subst ., ,$*)),$(word 2,$(subst ., ,$*)))
 
 # ----------------------------------------------------------------------------
 # Seeds, crossings and input level where the corners leave least margin

@@ -23,13 +23,23 @@ ROWS = {
     "settle":  [("error_pct", "settling")],
     "sfdr":    [("sfdr_db", "sfdr")],
     "noise":   [("snr_est_db", "snr")],
+
+    # pseudo-differential version
+    "pd_timing": [("bp_lead_ps", "bp_lead"), ("bp_return_ps", "bp_return")],
+    "pd_loop":   [("pd_pm_bias_deg", "pd_pm_bias"), ("pd_pm_track_deg", "pd_pm_track"),
+                  ("pd_pm_hold_deg", "pd_pm_hold")],
+    "pd_noise":  [("pd_snr_db", "pd_snr")],
+    "pd_settle": [("error_pct", "pd_settling"), ("feedthrough_pct", "pd_hold_feedthrough")],
+    "pd_sfdr":   [("sfdr_db", "pd_sfdr")],
 }
 
-LIMITS = [ROOT / "signoff" / "cacfol.limits.toml", ROOT / "signoff" / "cacfol.toml"]
+LIMITS = [ROOT / "signoff" / "cacfol.limits.toml", ROOT / "signoff" / "cacfol.toml",
+          ROOT / "signoff" / "cacfol_pd.toml"]
 
 LABEL  = re.compile(r"^(?P<bench>[a-z]\w*) (?P<case>[^:]+?): (?P<body>.*)$")
 PAIR   = re.compile(r"^(?P<name>[A-Za-z_]\w*)=(?P<value>\S+)$")
 STATUS = re.compile(r"^exit = (?P<code>-?\d+)$")
+ROW    = re.compile(r"^row (?P<name>\w+), (?P<status>[^:]+): (?P<value>\S+)")
 
 
 class TableError(Exception):
@@ -40,15 +50,15 @@ class TableError(Exception):
 # Limits
 # ----------------------------------------------------------------------------
 
-def read_limits(paths):
+def read_limits(paths, benches):
     rows = {}
     for path in paths:
         with open(path, "rb") as handle:
             for row in tomllib.load(handle).get("spec", []):
                 rows[row["name"]] = row
     limits = {}
-    for bench, figures in ROWS.items():
-        for figure, name in figures:
+    for bench in benches:
+        for figure, name in ROWS[bench]:
             if name not in rows:
                 raise TableError(f"no row {name} in {', '.join(map(str, paths))}")
             row = rows[name]
@@ -97,8 +107,13 @@ def read_run(path):
 
     if not label:
         raise TableError(f"{path}: no figures printed for {bench}")
+
+    # signoff shortens a long figure list, so a row's own line stands in
+    rows = {match.group("name"): match.group("value")
+            for match in map(ROW.match, output) if match}
     figures = {}
-    for item in label.group("body").split(", "):
+    body = re.sub(r" and \d+ more$", "", label.group("body"))
+    for item in body.split(", "):
         pair = PAIR.match(item.strip())
         try:
             value = float(pair.group("value")) if pair else math.nan
@@ -107,6 +122,16 @@ def read_run(path):
         if not math.isfinite(value):
             raise TableError(f"{path}: unreadable figure {item.strip()!r}")
         figures[pair.group("name")] = value
+    for figure, name in ROWS[bench]:
+        if figure in figures or name not in rows:
+            continue
+        try:
+            value = float(rows[name])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise TableError(f"{path}: unreadable row {name} ({rows[name]!r})")
+        figures[figure] = value
     for figure, _ in ROWS[bench]:
         if figure not in figures:
             raise TableError(f"{path}: {bench} printed no {figure}")
@@ -162,8 +187,8 @@ def main(arguments):
     parser.add_argument("runs", nargs="+", type=Path, help="BENCH.CASE.txt records")
     options = parser.parse_args(arguments)
     try:
-        limits = read_limits(options.limits or LIMITS)
         runs = [read_run(path) for path in options.runs]
+        limits = read_limits(options.limits or LIMITS, {run["bench"] for run in runs})
     except (TableError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"table.py: error: {error}", file=sys.stderr)
         return 1

@@ -44,3 +44,20 @@ def test_bad_record_fails(run, message):
 def test_project_rows_are_found():
     result = table(*KNOWN, limits=None)
     assert result.returncode == 0, result.stderr
+
+
+# signoff shortens a long figure list, so the rows' own lines are read
+def test_rows_stand_in_for_a_short_list():
+    result = table("pd_timing.hot_low.txt", limits=None)
+    assert result.returncode == 0, result.stderr
+    lines = [line.split() for line in result.stdout.splitlines() if line.startswith("pd_timing")]
+    assert [line[2:4] + line[-2:] for line in lines] == [
+        ["bp_lead_ps", "110.9", "bp_lead", "met"],
+        ["bp_return_ps", "35.3", "bp_return", "missed"],
+    ]
+
+
+def test_garbled_row_fails():
+    result = table("pd_timing.garbled.txt", limits=None)
+    assert result.returncode != 0
+    assert "unreadable row bp_lead" in result.stderr
