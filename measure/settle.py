@@ -8,8 +8,7 @@ import numpy as np
 
 from measure.cli import MeasureError, Parser, clock_threshold, number_list, run
 from measure.edges import falling_edges, rising_edges
-from measure.held import read_held
-from measure.waveform import read_wrdata
+from measure.held import read_held, read_record
 from measure.worst import worst
 
 
@@ -49,9 +48,7 @@ def step_errors(time, vhold, phi_t, steps, threshold, before):
     return np.array(sizes), np.array(errors)
 
 
-def feedthrough(time, vhold, vout, phi_t, steps, threshold, before, after):
-    opens = falling_edges(time, phi_t, threshold)
-    closes = rising_edges(time, phi_t, threshold)
+def feedthrough(time, vhold, vout, opens, closes, steps, before, after):
     ratios = []
 
     for step in steps:
@@ -82,13 +79,14 @@ def measure(arguments):
     parser.add_argument("--after", type=float, default=1e-9)
     parser.add_argument("--threshold", type=float)
     parser.add_argument("--vout")
+    parser.add_argument("--opening", choices=["phi_t", "phi_h"], default="phi_t")
     parser.add_argument("file")
     options = parser.parse_args(arguments)
     if np.any(np.diff(options.steps) <= 0):
         raise MeasureError("--steps must be in increasing order")
     threshold = clock_threshold(options.threshold)
 
-    time, vhold, phi_t = read_wrdata(options.file)
+    time, vhold, phi_t, _ = read_record(options.file)
     sizes, errors = step_errors(time, vhold, phi_t, options.steps, threshold, options.before)
     _, error_pct = worst(errors)
 
@@ -98,10 +96,21 @@ def measure(arguments):
 
     # vout comes from a second wrdata file of the same run
     if options.vout is not None:
-        out_time, vout, out_phi_t = read_wrdata(options.vout)
-        if out_time.size != time.size or np.any(out_time != time) or np.any(out_phi_t != phi_t):
+        out_time, vout, out_clock, _ = read_record(options.vout)
+        if out_time.size != time.size or np.any(out_time != time):
             raise MeasureError(f"{options.vout} is not a record of the same run")
-        ratios = feedthrough(time, vhold, vout, phi_t, options.steps, threshold,
+
+        # The switches open on phi_t's fall, or where a pseudo-differential
+        # record's own clock, phi_h, rises after the bottom plates have opened.
+        if options.opening == "phi_t":
+            if np.any(out_clock != phi_t):
+                raise MeasureError(f"{options.vout} is not a record of the same run")
+            opens = falling_edges(time, phi_t, threshold)
+        else:
+            opens = rising_edges(time, out_clock, threshold)
+        closes = rising_edges(time, phi_t, threshold)
+
+        ratios = feedthrough(time, vhold, vout, opens, closes, options.steps,
                              options.before, options.after)
         for step, ratio in zip(options.steps, ratios):
             print(f"step at {step:.4e} s  feedthrough {ratio:.4f} %", file=sys.stderr)

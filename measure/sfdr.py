@@ -5,8 +5,8 @@
 import numpy as np
 
 from measure.cli import MeasureError, Parser, clock_threshold, run
-from measure.held import read_held
-from measure.waveform import read_wrdata, resolve
+from measure.held import read_held, read_record
+from measure.waveform import resolve
 
 
 def fold(frequency_bin, samples):
@@ -59,6 +59,21 @@ def spectrum_figures(held, cycles, amplitude):
     }
 
 
+def slice_figures(positive, negative, cycles, amplitude):
+    # Each slice is judged against its own fundamental. A pair that is not in
+    # antiphase would leave only a residue in the difference.
+    phase = [np.angle(np.fft.rfft(held)[cycles]) for held in (positive, negative)]
+    if np.cos(phase[0] - phase[1]) > -0.5:
+        raise MeasureError("the two slices' fundamentals are not in antiphase")
+    figures = {}
+    for name, held in (("p", positive), ("n", negative)):
+        own = spectrum_figures(held, cycles, amplitude / 2)
+        figures[f"hd2{name}_dbc"] = own["hd2_dbc"]
+        figures[f"hd3{name}_dbc"] = own["hd3_dbc"]
+    figures["vcm_held_v"] = float(np.mean((positive + negative) / 2))
+    return figures
+
+
 def plot_spectrum(path, held, amplitude, sample_rate, cycles, title=None):
     import matplotlib
     matplotlib.use("Agg")
@@ -98,8 +113,8 @@ def measure(arguments):
         raise MeasureError("--amplitude must be positive")
     threshold = clock_threshold(options.threshold)
 
-    # held samples
-    time, vhold, phi_t = read_wrdata(options.file)
+    # held samples, of the difference for a pseudo-differential record
+    time, vhold, phi_t, pair = read_record(options.file)
     edges, held = read_held(time, vhold, phi_t, threshold, options.before)
     if held.size < options.samples:
         raise MeasureError(f"only {held.size} held samples, fewer than {options.samples}")
@@ -113,6 +128,9 @@ def measure(arguments):
         raise MeasureError("clock period varies by more than 1% over the record")
 
     figures = spectrum_figures(held, options.cycles, options.amplitude)
+    if pair is not None:
+        positive, negative = (np.interp(edges - options.before, time, vector) for vector in pair)
+        figures.update(slice_figures(positive, negative, options.cycles, options.amplitude))
     if options.plot:
         plot_spectrum(resolve(options.plot), held, options.amplitude, 1 / period, options.cycles)
     return figures

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# waveform.py    reader for ngspice wrdata files of two vectors
+# waveform.py    reader for ngspice wrdata files
 # ----------------------------------------------------------------------------
 
 import os
@@ -16,7 +16,7 @@ def resolve(path):
     return path
 
 
-def read_wrdata(path, minimum_rows=2):
+def read_vectors(path, minimum_rows=2):
     path = resolve(path)
     try:
         with open(path) as handle:
@@ -26,15 +26,20 @@ def read_wrdata(path, minimum_rows=2):
 
     # parse rows
     rows = []
+    width = None
     for number, line in enumerate(lines, start=1):
         fields = line.split()
         if not fields:
             continue
-        if not rows and len(fields) == 4 and fields[0].lower() == "time" \
-                and fields[2].lower() == "time":
-            continue
-        if len(fields) != 4:
-            raise MeasureError(f"{path} line {number}: {len(fields)} columns, 4 expected")
+        if width is None:
+            if len(fields) < 4 or len(fields) % 2:
+                raise MeasureError(f"{path} line {number}: {len(fields)} columns, "
+                                   "pairs of time and value expected")
+            width = len(fields)
+            if fields[0].lower() == "time" and fields[2].lower() == "time":
+                continue
+        if len(fields) != width:
+            raise MeasureError(f"{path} line {number}: {len(fields)} columns, {width} expected")
         try:
             row = [float(field) for field in fields]
         except ValueError:
@@ -50,9 +55,10 @@ def read_wrdata(path, minimum_rows=2):
     # time columns
     time = data[:, 0]
     scale = max(np.max(np.abs(time)), 1e-30)
-    mismatch = np.nonzero(np.abs(data[:, 2] - time) > 1e-12 * scale)[0]
-    if mismatch.size:
-        raise MeasureError(f"{path}: time columns disagree at data row {mismatch[0] + 1}")
+    for column in range(2, width, 2):
+        mismatch = np.nonzero(np.abs(data[:, column] - time) > 1e-12 * scale)[0]
+        if mismatch.size:
+            raise MeasureError(f"{path}: time columns disagree at data row {mismatch[0] + 1}")
 
     # Repeated times are allowed because ngspice prints time to 9 digits and
     # two close points can print alike.
@@ -62,4 +68,11 @@ def read_wrdata(path, minimum_rows=2):
     if time[-1] <= time[0]:
         raise MeasureError(f"{path}: record spans no time")
 
-    return time, data[:, 1], data[:, 3]
+    return time, [data[:, column] for column in range(1, width, 2)]
+
+
+def read_wrdata(path, minimum_rows=2, vectors=2):
+    time, values = read_vectors(path, minimum_rows)
+    if len(values) != vectors:
+        raise MeasureError(f"{resolve(path)}: {2 * len(values)} columns, {2 * vectors} expected")
+    return (time, *values)

@@ -62,3 +62,39 @@ def test_undecided_feedthrough_fails(run_measure, vout, message):
     assert result.returncode != 0
     assert result.figures == {}
     assert message in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Pseudo-differential records
+# ----------------------------------------------------------------------------
+
+# settle_rise split into two antiphase halves about 0.6 V
+def test_differential_step_error(run_measure):
+    result = run_measure("settle", "--steps", STEPS, "pd_settle_rise.dat", folder=CASES)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["error_pct"] == pytest.approx(0.30, rel=1e-3)
+
+
+# feed_rise split the same way, with a phi_h that rises 0.5 ns after phi_t falls
+def test_differential_feedthrough_after_phi_h(run_measure):
+    result = run_measure("settle", "--steps", "34e-9,134e-9", "--opening", "phi_h",
+                         "--vout", "pd_feed_rise_vout.dat", "pd_feed_rise.dat", folder=CASES)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["feedthrough_pct"] == pytest.approx(0.5, rel=1e-3)
+
+
+# 2.5 ns after phi_t's fall is ahead of the step at 9 ns into the period, but
+# 2.5 ns after phi_h's rise is not, so the window must follow phi_h
+def test_feedthrough_window_follows_phi_h(run_measure):
+    result = run_measure("settle", "--steps", "34e-9,134e-9", "--opening", "phi_h",
+                         "--after", "2.5e-9", "--vout", "pd_feed_rise_vout.dat",
+                         "pd_feed_rise.dat", folder=CASES)
+    assert result.returncode != 0
+    assert "hold window" in result.stderr
+
+
+def test_phi_t_opening_needs_the_same_clock(run_measure):
+    result = run_measure("settle", "--steps", "34e-9,134e-9", "--vout", "pd_feed_rise_vout.dat",
+                         "pd_feed_rise.dat", folder=CASES)
+    assert result.returncode != 0
+    assert "same run" in result.stderr

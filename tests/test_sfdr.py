@@ -67,3 +67,48 @@ def test_plot_is_written(run_measure, tmp_path):
     width = int.from_bytes(header[16:20], "big")
     height = int.from_bytes(header[20:24], "big")
     assert (width, height) == (600, 400)
+
+
+# ----------------------------------------------------------------------------
+# Pseudo-differential records
+# ----------------------------------------------------------------------------
+
+# Slice p has HD2 -60 and HD3 -70 dBc and slice n -64 and -74, with the
+# harmonics in phase, so the difference keeps HD2 -74.68 and HD3 -71.77 dBc.
+# The second case swaps the slices.
+@pytest.mark.parametrize("case, positive, negative", [
+    ("pd_sfdr_tone.dat", (-60.0, -70.0), (-64.0, -74.0)),
+    ("pd_sfdr_swapped.dat", (-64.0, -74.0), (-60.0, -70.0)),
+])
+def test_differential_record(run_measure, case, positive, negative):
+    result = run_measure("sfdr", "--amplitude", 0.2, case, folder=CASES)
+    assert result.returncode == 0, result.stderr
+    figures = result.figures
+    assert figures["sfdr_db"] == pytest.approx(71.77, abs=0.05)
+    assert figures["hd2_dbc"] == pytest.approx(-74.68, abs=0.05)
+    assert figures["hd3_dbc"] == pytest.approx(-71.77, abs=0.05)
+    assert figures["sndr_db"] == pytest.approx(69.98, abs=0.05)
+    assert figures["gain"] == pytest.approx(0.95, rel=1e-3)
+    assert (figures["hd2p_dbc"], figures["hd3p_dbc"]) == pytest.approx(positive, abs=0.05)
+    assert (figures["hd2n_dbc"], figures["hd3n_dbc"]) == pytest.approx(negative, abs=0.05)
+    assert figures["vcm_held_v"] == pytest.approx(0.55, abs=1e-6)
+
+
+def test_slices_in_phase_fail(run_measure):
+    result = run_measure("sfdr", "--amplitude", 0.2, CASES / "pd_sfdr_inphase.dat")
+    assert result.returncode != 0
+    assert result.figures == {}
+    assert "antiphase" in result.stderr
+
+
+def test_single_ended_record_has_no_slice_figures(run_measure):
+    result = run_measure("sfdr", CASES / "sfdr_tone.dat")
+    assert result.returncode == 0, result.stderr
+    assert set(result.figures) == {"sfdr_db", "sndr_db", "hd2_dbc", "hd3_dbc", "gain"}
+
+
+def test_four_vectors_fail(run_measure):
+    result = run_measure("sfdr", CASES / "pd_opening.dat")
+    assert result.returncode != 0
+    assert result.figures == {}
+    assert "2 or 3 expected" in result.stderr

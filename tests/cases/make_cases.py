@@ -247,6 +247,141 @@ def broken_cases():
 
 
 # ----------------------------------------------------------------------------
+# Pseudo-differential records
+# ----------------------------------------------------------------------------
+
+def write_vectors(name, time, vectors, labels=None):
+    with open(HERE / name, "w") as handle:
+        if labels:
+            handle.write(header_line([item for label in labels for item in ("time", label)]))
+        for index, moment in enumerate(time):
+            handle.write(row_line([item for vector in vectors
+                                   for item in (moment, vector[index])]))
+
+
+def pd_sfdr_case(name, samples, cycles, amplitude, common, slices, periods, rng,
+                 negative_sign=-1):
+    # Both slices share the harmonics' phases, so the difference keeps half
+    # the difference of their second harmonics and half the sum of their
+    # third. slices holds (gain, hd2 dBc, hd3 dBc) for each slice.
+    warmup = 4
+    frequency = cycles / samples / PERIOD
+    phase = rng.uniform(0, 2 * np.pi, 2)
+
+    def level(angle, sign, gain, hd2, hd3):
+        return common + gain * amplitude * (
+            sign * np.sin(angle) + 10 ** (hd2 / 20) * np.sin(2 * angle + phase[0])
+            + sign * 10 ** (hd3 / 20) * np.sin(3 * angle + phase[1]))
+
+    def held(period, sign, own):
+        if period < warmup:
+            return common
+        return level(2 * np.pi * frequency * (period * PERIOD + SWITCH_OFF), sign, *own)
+
+    signs = (1, negative_sign)
+    time, phi_t = [0.0], [0.0]
+    vectors = [[common], [common]]
+    for period in range(periods):
+        base = period * PERIOD
+        for offset_in_period in period_offsets(rng, 4, 1):
+            moment = base + offset_in_period
+            time.append(moment)
+            phi_t.append(clock_level(offset_in_period))
+            for vector, sign, own in zip(vectors, signs, slices):
+                if offset_in_period <= RISE_START:
+                    value = held(period - 1, sign, own) if period > 0 else common
+                elif offset_in_period <= FALL_START:
+                    value = level(2 * np.pi * frequency * moment, sign, *own)
+                else:
+                    value = held(period, sign, own)
+                vector.append(value)
+    write_vectors(name, time, vectors + [phi_t], ["v(vholdp)", "v(vholdn)", "v(xdut.phi_tp)"])
+
+
+def load_rows(name):
+    lines = (HERE / name).read_text().splitlines()
+    return np.loadtxt(lines[1:] if lines[0].split()[0] == "time" else lines)
+
+
+def pd_split_case(name, source, common):
+    # a single-ended record split into two antiphase halves about common
+    rows = load_rows(source)
+    time, value, clock = rows[:, 0], rows[:, 1], rows[:, 3]
+    write_vectors(name, time, [common + value / 2, common - value / 2, clock])
+
+
+def pd_feedthrough_case(name, source, common, phi_h_delay):
+    # the vout record of a feedthrough case, split, with phi_h in place of phi_t
+    rows = load_rows(f"{source}_vout.dat")
+    time, vout = rows[:, 0], rows[:, 1]
+    phi_h = VDD - clock_level(np.mod(time - phi_h_delay, PERIOD))
+    phi_h[np.mod(time, PERIOD) < RISE_START] = 0.0
+    write_vectors(f"{name}_vout.dat", time, [common + vout / 2, common - vout / 2, phi_h])
+    pd_split_case(f"{name}.dat", f"{source}.dat", common)
+
+
+# phi_b falls over 100 ps from 7 ns into each period and rises at 7.6 ns. Each
+# input switch opens a lead after phi_b's mid crossing, and its vout moves by
+# a given amount between the start of phi_b's fall and that opening.
+B_FALL   = 7.0e-9
+B_EDGE   = 100e-12
+B_RISE   = 7.6e-9
+G_EDGE   = 100e-12
+G_SWING  = (1.2, -0.6)
+
+
+def pd_opening_case(name, moves_mv, leads_ps, vth, periods):
+    coarse = np.arange(0, periods * PERIOD, 100e-12)
+    fine = np.concatenate([number * PERIOD + np.arange(6.9e-9, 7.8e-9, 5e-12)
+                           for number in range(periods)])
+    time = np.unique(np.round(np.concatenate([coarse, fine]) / 1e-15) * 1e-15)
+    offset = np.mod(time, PERIOD)
+    period = np.floor(time / PERIOD).astype(int)
+    fall = np.clip((offset - B_FALL) / B_EDGE, 0, 1)
+    rise = np.clip((offset - B_RISE) / B_EDGE, 0, 1)
+    phi_b = VDD * (1 - fall + rise)
+    mid = B_FALL + B_EDGE / 2
+    start = B_FALL + (1 - 0.9) * B_EDGE
+
+    vectors = []
+    for moves, leads in zip(moves_mv, leads_ps):
+        moves = np.asarray(moves) * 1e-3
+        leads = np.asarray(leads) * 1e-12
+        high, low = G_SWING
+        # the gate leaves high so that it crosses vout + vth exactly a lead after mid
+        gate_fall = mid + leads[period] - (high - vth) / (high - low) * G_EDGE
+        overdrive = high - (high - low) * np.clip((offset - gate_fall) / G_EDGE, 0, 1)
+        overdrive[offset < RISE_START] = low
+        # vout ramps by its move between the start of phi_b's fall and the opening
+        ramp = np.clip((offset - start - 5e-12) / (mid + leads[period] - start - 10e-12), 0, 1)
+        vout = 0.6 + np.cumsum(np.concatenate([[0], moves]))[period] + moves[period] * ramp
+        vectors += [vout, vout + overdrive]
+    write_vectors(name, time, [vectors[0], vectors[2], vectors[1], vectors[3], phi_b],
+                  ["v(xdut.voutp)", "v(xdut.voutn)", "v(xdut.gatep)", "v(xdut.gaten)",
+                   "v(xdut.phi_b)"])
+
+
+def pd_cases():
+    rng = np.random.default_rng(20612)
+    pd_sfdr_case("pd_sfdr_tone.dat", 128, 59, 0.1, 0.55,
+                 [(0.95, -60.0, -70.0), (0.95, -64.0, -74.0)], 137, rng)
+    pd_sfdr_case("pd_sfdr_swapped.dat", 128, 59, 0.1, 0.55,
+                 [(0.95, -64.0, -74.0), (0.95, -60.0, -70.0)], 137, rng)
+    pd_sfdr_case("pd_sfdr_inphase.dat", 128, 59, 0.1, 0.55,
+                 [(0.95, -60.0, -70.0), (0.50, -64.0, -74.0)], 137, rng, negative_sign=1)
+
+    pd_split_case("pd_settle_rise.dat", "settle_rise.dat", 0.6)
+    pd_feedthrough_case("pd_feed_rise", "feed_rise", 0.6, 0.5e-9)
+
+    # the first period's moves lie outside a record of the last four
+    pd_opening_case("pd_opening.dat", [[9.0, 1.0, 3.0, -2.0, 0.5], [9.0, -5.0, 1.0, 2.0, -0.5]],
+                    [[100, 120, 130, 125, 140], [100, 150, 160, 145, 170]], 0.4, 5)
+    pd_opening_case("pd_opening_swapped.dat",
+                    [[9.0, -5.0, 1.0, 2.0, -0.5], [9.0, 1.0, 3.0, -2.0, 0.5]],
+                    [[100, 150, 160, 145, 170], [100, 120, 130, 125, 140]], 0.4, 5)
+
+
+# ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
 
@@ -279,6 +414,8 @@ def main():
     lines = (HERE / "feed_rise_vout.dat").read_text().splitlines(keepends=True)
     lines[900] = lines[900].replace("e-01", "e-0l", 1)
     (HERE / "feed_garbled_vout.dat").write_text("".join(lines))
+
+    pd_cases()
 
 
 if __name__ == "__main__":
