@@ -303,6 +303,7 @@ WHOLE_SOURCES  = $(foreach bench,sfdr trackbw settle power,--source "$(bench)=ex
                  $(foreach bench,loop noise bwratio window,--source "$(bench)=schematic") \
                  --source "model=extracted layout, model" --source "rules=drawn layout"
 BLOCK_TABLES   = bootstrap:bootstrap clockgen:clockgen top:power
+PD_SOURCES     = $(foreach bench,pd_sfdr pd_settle pd_loop pd_noise pd_timing,--source "$(bench)=schematic")
 
 datasheet-tables:
 	$(PYTHON) datasheet/rows.py --title "$(RUN_NAME)" $(WHOLE_SOURCES) \
@@ -315,8 +316,16 @@ datasheet-tables:
 	    $(RUN_DIR)/$$config/spec/values.csv signoff/$$config.limits.toml signoff/$$config.toml \
 	    > doc/datasheet_$${config}_rows.rst.part; \
 	done
+	$(PYTHON) datasheet/rows.py --title "$(RUN_NAME)" $(PD_SOURCES) \
+	  $(RUN_DIR)/cacfol_pd/spec/values.csv signoff/cacfol_pd.limits.toml signoff/cacfol_pd.toml \
+	  > doc/datasheet_pd_rows.rst.part
 	@for part in doc/datasheet_*rows.rst.part; do mv $$part $${part%.part}; done
 	$(PYTHON) datasheet/sfdr_corner.py --limit 60 $(RUN_DIR)/cacfol/spec/values.csv doc/sfdr_corner.png
+	$(PYTHON) datasheet/pd_spectrum.py --title "held samples at ss_hot" \
+	  --single-threshold $$(sed -n 's/^\.param vdd=//p' $(RUN_DIR)/cacfol/spec/sfdr/ss_hot/run.sp | head -1 | awk '{print $$1 / 2}') \
+	  --pd-threshold $$(sed -n 's/^\.param vdd=//p' $(RUN_DIR)/cacfol_pd/spec/pd_sfdr/ss_hot/run.sp | head -1 | awk '{print $$1 / 2}') \
+	  $(RUN_DIR)/cacfol/spec/sfdr/ss_hot/sfdr.dat $(RUN_DIR)/cacfol_pd/spec/pd_sfdr/ss_hot/pd_sfdr.dat \
+	  doc/pd_spectrum_ss_hot.png
 
 # the core is drawn and extracted only when its netlist is missing
 $(EXTRACTED):

@@ -102,9 +102,9 @@ iz_b    0     vbnd_b dc 0 ac 0
 * ----------------------------------------------------------------------------
 
 * cacfol_pd_core's xmdv, one for each copy of the bias
-xmdv_t  vbn_t vbn_t vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-xmdv_h  vbn_h vbn_h vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-xmdv_b  vbn_b vbn_b vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+xmdv_t  vbn_t vbn_t vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmdv_h  vbn_h vbn_h vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmdv_b  vbn_b vbn_b vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 
 * ----------------------------------------------------------------------------
 * Shared bias wire loads

@@ -12,10 +12,7 @@ cacfol_pd sfdr bench
 * the supply and reference ramp together so that the bootstraps see their worst start
 .param ramp       = 50n
 
-* The shared bias block settles with a 130 ns tail at ss_hot, which the level
-* filter does not set, and vcm still moved by 0.67 mV over the guard's windows
-* with the level held at 1.2 us. Held at 1.4 us it moves by 0.02 mV.
-.param hold_at    = 1.4u
+.param hold_at    = 0.9u
 
 .param clock_stop = 1
 .param fin        = 36.875e6

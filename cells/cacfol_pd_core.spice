@@ -14,10 +14,11 @@ xbias   vdd vss iref vbn vcn vcm vbn                cacfol_bias
 
 * Second follower load. Two buffers double vbn's capacitance, and with the
 * follower's 2 uA the reference loop's second pole halved and its margin fell
-* to 50.5 deg at ff_hot. A copy of the bias block's own load doubles the
-* follower's current and its gm, which puts that pole back where one buffer
-* has it for 2.5 uA more at tt.
-xmdv    vbn     vbn     vss  vss  sg13_lv_nmos w=1u l=0.5u ng=1   $ equal to xbias.xmd
+* to 50.5 deg at ff_hot. Four times the bias block's own load raises the
+* follower's current and gm fivefold, which puts that pole above where one
+* buffer has it, and lets vbn settle from the start-up within 0.9 us. A load
+* equal to the bias block's own left a 130 ns tail at ss_hot.
+xmdv    vbn     vbn     vss  vss  sg13_lv_nmos w=4u l=0.5u ng=1   $ four times xbias.xmd
 
 * ----------------------------------------------------------------------------
 * Slices

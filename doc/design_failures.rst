@@ -478,3 +478,51 @@ its fix. All runs were schematic simulations in ngspice.
    commit 61f071b). The mechanism in the gap, where the switch gate no longer
    follows vout, was not isolated in a run.
 
+
+6 Pseudo-differential version
+-----------------------------
+
+6.1 Bias reference loop with two buffers on vbn
+   With both buffers' sink gates and bypass capacitors on the shared vbn,
+   the reference loop's phase margin fell to 50.5 deg at ff_hot, 55.7 deg
+   at ss_hot and 56.7 deg at tt (pd_loop bench on commit 96a3fa9, one run a
+   corner). vbn's capacitance doubled while the reference follower still ran
+   at about 2 uA, so its second pole halved. A copy of the bias block's
+   follower load in the pseudo-differential core (xmdv) doubled the
+   follower's current and gm and restored 64.8 deg at ff_hot and 70.3 to
+   76.3 deg elsewhere (commit 1fd2e06), with no shared cell changed. Note
+   6.5 then made that load four times the bias block's own.
+
+6.2 Planted phase fault with no figure
+   The first phase generator returned phi_b from a delayed copy of phi_h.
+   With the planted fault applied, phi_b then never fell, and the timing
+   bench stopped on a missing crossing, which signoff counts as no catch.
+   phi_b now returns from a latch that is set only once both slices' hold
+   phases and phi_bb are high, so phi_b always falls and returns, and the
+   fault reads as a negative lead (-162 to -369 ps, commit 19fbf41).
+
+6.3 Lead spread of a plain inverter delay
+   With an inverter chain delaying the slices' phi_h, the lead from the
+   bottom switch's opening to the input switches' was 71 ps at ff_cold and
+   175 ps at ss_hot, because the chain's delay grows by 2.5 times from
+   ff_cold to ss_hot. Most of that delay is now an RC section of rppd and
+   MIM, whose delay grows less, and the lead is 100 to 190 ps.
+
+6.4 Slow track edge of the slices
+   Driving each slice's phi_t from the clock generator's phi_tb, a small
+   inverter at a fan-out of eight, gave a fall time of about 130 ps. Each
+   slice now has its own pre-inverter ahead of its track driver.
+
+6.5 Input level not settled at 0.9 us
+   Every pseudo-differential sfdr and settle run stopped on the level check
+   with the level held at 0.9 us (0.34 mV of drift at tt), and at 1.2 us
+   still at ss_hot (0.67 mV, commit 472a22e). The shared bias block's vbn
+   and iref settled with a tail of about 130 ns at ss_hot, because the
+   follower's small current discharges vbn's doubled capacitance after the
+   start-up. Holding the level at 1.4 us passed, but took CI to
+   207.9 CPU-minutes (clean clone of commit 0edff78). xmdv at four times the
+   bias block's load (w=4u) raises the follower's current fivefold, and with
+   the level held at 0.9 us the drift is at most 0.05 mV at the five corners
+   (pd_settle, one run a corner on commit 0edff78 with that change, against
+   1.0 mV at ss_hot with the earlier load). The bias loop's margin rose to
+   84.3 deg at ff_hot and more elsewhere.

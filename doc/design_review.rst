@@ -526,3 +526,126 @@ raised the cases in the following table, each shown by a run.
        commit 61f071b. Design failures, note 5.9.
      - sfdr rows; gap rows of signoff/clockgen.toml
 
+
+7 Review of the plan for the pseudo-differential version
+--------------------------------------------------------
+
+The plan review's findings that concern the pseudo-differential version
+are given in the following table with their outcome. Its fifth finding, P5,
+concerns the single-ended top level and is given in section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Outcome and fix
+     - Covered by
+   * - P1
+     - The bottom switch and the bootstrap kick vout inside the sampling
+       window, and a level-dependent part of that kick stays in the held
+       value.
+     - serious
+     - The bottom switch is 120 um with a 60 um dummy on phi_bb. phi_b falls
+       from phi_t delayed by seven inverters (206 to 481 ps over the
+       corners), after the phi_t kick, and the slices' phi_h rise a lead
+       later (93 to 190 ps). The sfdr testbench prints vout_move_mv, vout's
+       movement from phi_b's fall to the input switch's opening: 28.6 to
+       48.6 mV on commit 70589ef. Fitted as a fixed kick, the input's slope
+       and a term in the level, it leaves 0.3 mV peak to peak, so it does
+       not limit the SFDR. Differential HD2 is -108 dBc or lower at every
+       corner without mismatch.
+     - pd_sfdr, bp_lead and bp_return rows
+   * - P2
+     - The shared bias and clock generator were sized for one slice.
+     - serious
+     - A second follower load on vbn restores the reference loop's margin
+       (design failures, note 6.1). Each slice has its own track and hold
+       phase buffers in cacfol_pd_phases, behind the unchanged clock
+       generator. The gaps are taken at each slice's bootstrap and the
+       device voltages of both bootstraps and all four switches in the
+       sfdr testbench, each a row of signoff/cacfol_pd.toml.
+     - pd_pm_bias, pd_gap_track_hold, pd_gap_hold_track, pd_boot_vds and
+       pd_boot_vgs rows
+   * - P3
+     - The 70 dB target needs each slice's third harmonic at or below
+       -71 dBc.
+     - serious
+     - Each slice's HD3 is -70.0 and -70.3 dBc at ss_hot on the schematic
+       (commit 70589ef), so the difference gives 70.17 dB there, the target
+       met by 0.17 dB, and the 72 dB stretch row is missed at ss_hot. The
+       other corners give 72.3 to 85.3 dB.
+     - pd_sfdr and pd_sfdr_stretch rows
+   * - P4
+     - The pseudo-differential rows alone nearly fill CI, and the planned
+       fault could not be seen by a row.
+     - serious
+     - A pd_sfdr run takes about 8.3 CPU-minutes and a pd_settle run about
+       4.2, so the mismatch row runs 4 seeds in place of 8, with that reason
+       in the row, and pd_power is read from the pd_sfdr run. The timing
+       rows come from a short transient of the phase generator and both
+       bootstraps (about 17 s a corner). The fault pd_bottom_from_phi_hb
+       feeds the bottom-plate delay's last stage from the slice's phi_hb
+       and fails bp_lead at every corner (-162 to -369 ps, commit 19fbf41).
+     - ``time`` of .ci/run; the fault's entry
+
+8 Findings of the pseudo-differential version
+---------------------------------------------
+
+The work that built the pseudo-differential version raised the cases in the
+following table, each shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Outcome and fix
+     - Covered by
+   * - 23
+     - With two buffers on vbn the bias reference loop had 50.5 deg of
+       phase margin at ff_hot (pd_loop on commit 96a3fa9).
+     - serious
+     - Mended by a second follower load in the pseudo-differential core,
+       four times the bias block's own (design failures, notes 6.1 and
+       6.5), which gives 84.3 deg at ff_hot.
+     - pd_pm_bias row
+   * - 24
+     - In hold, each bottom switch's thermal noise reaches its floating top
+       plate through the hold capacitor, 43 to 69 uV differential over the
+       corners (pd_noise on commit 1fd2e06), which the single-ended circuit
+       does not have.
+     - minor
+     - The SNR estimate includes it, and it is why the 60 dB target is
+       missed at ss_hot and ff_hot while the 57 dB row is met. The noise is
+       integrated to 20 GHz, so a quantizer with a narrower input bandwidth
+       sees less.
+     - pd_snr and pd_snr_stretch rows
+   * - 25
+     - The shared bias settled with a tail of about 130 ns at ss_hot, and
+       the input level was not settled at 0.9 us.
+     - serious
+     - The testbenches held the level at 1.4 us at first, which took CI
+       past 200 CPU-minutes. The larger follower load lets vbn settle, and
+       the level is held at 0.9 us as in the single-ended testbenches
+       (design failures, note 6.5).
+     - the level check of every whole-circuit testbench
+   * - 26
+     - phi_bb rises about 30 ps after phi_b falls, so the dummies' charge
+       reaches vout through the floating bottom plate while the input
+       switch still conducts, part of the 18 to 42 mV fixed kick of P1.
+     - minor
+     - Left as it is, because the kick does not depend on the level. A
+       phi_bb that rises after the input switches open would remove it.
+     - vout_move_mv of the pd_sfdr testbench
+   * - 27
+     - Supply power is 2.72 to 2.77 mW at the fast corners (commit
+       70589ef), above the 2.6 mW that the row holds at tt.
+     - minor
+     - The row is stated at tt, as the single-ended one, where it is met.
+       The datasheet gives the power at every corner.
+     - pd_power row

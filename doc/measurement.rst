@@ -271,3 +271,41 @@ ss_cold    587.4 MHz    564.9 MHz    557.9 MHz      +1.3 %
 ff_cold    716.7 MHz    684.4 MHz    670.4 MHz      +2.1 %
 ff_hot     565.1 MHz    540.3 MHz    525.0 MHz      +2.9 %
 =========  ===========  ===========  =============  ==========
+
+5 Pseudo-differential testbenches
+---------------------------------
+
+The pseudo-differential testbenches drive each input of cacfol_pd from its
+own 50 ohm source at the level of vcm (``benches/pd_drive.inc``), with the
+supply, reference, clock and level hold of the single-ended drive. Each held
+output carries the quantizer's cap_cmim of 8.2 by 8.2 um. The level is held
+at 0.9 us, and the same level check runs before the hold.
+
+The sfdr testbench drives 0.1 V on each input in antiphase at 36.875 MHz,
+which is 0.4 Vpp differential, and reads the held samples of vholdp - vholdn
+0.5 ns before each slice's phi_t rises. ``measure.sfdr`` takes a record of
+three vectors as a pair and its difference, gives the difference's figures,
+each slice's own HD2 and HD3 against its own fundamental and the held common
+mode, and fails when the two fundamentals are not in antiphase. The supply
+power is the mean of vdd times its current over the 128 clock periods of the
+record. ``measure.opening`` gives vout_move_mv, the largest movement of
+either slice's vout from phi_b's crossing of 90 % of vdd to the input
+switch's opening, taken where the switch's gate falls to 0.5 V above vout,
+the switch's threshold at the signal level (419 to 595 mV over the corners
+and levels in the timing testbench).
+
+The settle testbench steps each input by 0.2 V in antiphase at the
+single-ended testbench's two instants and judges vholdp - vholdn. The feedthrough window starts 1 ns after the slices' phi_h
+rises, because the input switches open then and not when phi_t falls.
+
+The timing testbench (``benches/pd_timing.sp``) simulates the phase
+generator with both bootstraps, their switches, hold capacitors, bottom
+switches and the quantizer loads, with each slice's vout held by a 50 ohm
+source at vdd - 0.42 V, the p slice 0.1 V above and the n slice 0.1 V below.
+A copy of the switch device at each slice's level, with 50 mV across it and
+its gate ramped, gives the threshold as the gate-source voltage at
+0.1 uA W/L. bp_lead is the time from phi_b's fall through vdd/2 to the input
+switch's gate falling through its source plus that threshold, and bp_return
+the time from there to phi_b's rise through vdd/2, each the worse slice. A
+crossing that is not found stops the testbench before any figure is
+printed.
