@@ -12,7 +12,9 @@ cacfol_pd sfdr bench
 * the supply and reference ramp together so that the bootstraps see their worst start
 .param ramp       = 50n
 
-.param hold_at    = 0.9u
+* 0.1 us later than the single-ended testbench, because one mismatch seed at
+* ss_hot still drifted by 0.14 mV over the guard's windows at 0.9 us
+.param hold_at    = 1.0u
 
 .param clock_stop = 1
 .param fin        = 36.875e6
