@@ -120,8 +120,9 @@ record, with the same core and testbenches.
 
 The following table gives every row of the specification and the project's
 own rows at every corner, with the margin of the worst value to its limit,
-from the CI run of ``.ci/run`` on a clean clone of commit 4efafe5 (``make
-datasheet-tables`` writes it from that run's values). Whole-circuit rows
+from the CI run of ``.ci/run`` on a clean clone of commit d86a2b0 (``make
+datasheet-tables`` writes it from that run's values). Every single-ended
+value of that run equals the run's on commit 4efafe5. Whole-circuit rows
 simulate the extraction of the drawn top cell. A figure with a count in
 parentheses is the worst of that many fixed mismatch seeds. Rows marked "at
 vdd=1.08" ran at ff_hot with the supply at 1.08 V, a crossing of the
@@ -299,3 +300,87 @@ hold-capacitor fault.
    Track-mode gain from the source to vhold at tt, relative to 10 MHz
    (``make trackbw-plot`` on commit 4efafe5, extracted layout). The -3 dB
    frequency is 545.3 MHz, with 0.8 dB of peaking near 200 MHz.
+
+10 Pseudo-differential version
+------------------------------
+
+cacfol_pd is two slices of the track-and-hold on one bias block and one phase
+generator, with bottom-plate sampling, for a quantizer that reads
+vholdp - vholdn. Its design is described in the document on the
+pseudo-differential version. It is built on schematic blocks, and every
+figure in this section comes from the schematic.
+
+10.1 Pins
+~~~~~~~~~
+
+The pins of cacfol_pd are listed in the following table.
+
+======  =========  ===========================================================
+Pin     Direction  Function
+======  =========  ===========================================================
+vdd     supply     1.08 to 1.32 V
+vss     supply     ground and substrate
+vinp    input      positive input, from a 50 ohm source at the level vcm
+vinn    input      negative input, from a 50 ohm source at the level vcm
+vholdp  output     positive held sample, read before the next track phase
+vholdn  output     negative held sample, read before the next track phase
+clk     input      80 MHz clock, high for track
+iref    input      50 uA reference current, drawn from vdd
+vcm     output     input level for both drivers, from the bias replica
+======  =========  ===========================================================
+
+10.2 Operating conditions
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The conditions are those of section 3, with each input swinging 0.2 Vpp
+about vcm in antiphase (0.4 Vpp differential) and the quantizer's
+cap_cmim of 8.2 by 8.2 um on each held output. The sampling instant is the
+fall of the bottom switches' phase, a delay after the clock's fall, and the
+held samples are read 0.5 ns before the slices' track phase begins.
+
+10.3 Performance
+~~~~~~~~~~~~~~~~
+
+The following table gives every row of the version at every corner, with the
+margin of the worst value to its limit, from the same CI run. The mismatch
+row ran 4 fixed seeds at ss_hot, where pd_sfdr is lowest. The stretch rows
+hold the design targets and gate nothing.
+
+.. include:: datasheet_pd_rows.rst
+
+The design target of 70 dB of held SFDR is met at every corner without
+mismatch (70.31 dB at ss_hot) and missed on two of the four seeds (69.53 and
+68.95 dB), where one slice's third harmonic rises to -67.4 and -68.6 dBc.
+The differential second harmonic is -106 dBc at ss_hot without mismatch.
+
+10.4 Held common mode and power
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The held common mode, the mean of (vholdp + vholdn)/2 over the record, and
+the supply power with the clock running are given at the five corners in the
+following table, from the pd_sfdr testbench of the same CI run.
+
+=======  ====================  ==========  ===================
+Corner   Held common mode (V)  Power (mW)  vout movement (mV)
+=======  ====================  ==========  ===================
+tt       0.7535                2.346       38.1
+ss_hot   0.6215                1.983       28.7
+ss_cold  0.6616                1.848       30.7
+ff_cold  0.8905                2.726       48.6
+ff_hot   0.8790                2.777       43.1
+=======  ====================  ==========  ===================
+
+The power row holds 2.6 mW at tt, and the fast corners draw more. The last
+column is each slice's vout movement from the bottom switch's opening to the
+input switch's, the worst over the record (design review P1).
+
+10.5 Spectrum
+~~~~~~~~~~~~~
+
+.. figure:: pd_spectrum_ss_hot.png
+
+   Held spectra at ss_hot, each relative to its fundamental: the
+   single-ended circuit (extracted layout, 0.2 Vpp) and the
+   pseudo-differential version (schematic, 0.4 Vpp differential), both from
+   the CI run on a clean clone of commit d86a2b0 (``make datasheet-tables``).
+   SFDR 61.48 dB against 70.31 dB, and HD2 -61.48 dBc against -106.26 dBc.

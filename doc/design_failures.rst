@@ -525,4 +525,6 @@ its fix. All runs were schematic simulations in ngspice.
    the level held at 0.9 us the drift is at most 0.05 mV at the five corners
    (pd_settle, one run a corner on commit 0edff78 with that change, against
    1.0 mV at ss_hot with the earlier load). The bias loop's margin rose to
-   84.3 deg at ff_hot and more elsewhere.
+   84.3 deg at ff_hot and more elsewhere. One mismatch seed at ss_hot then
+   still drifted by 0.14 mV in CI (commit 1354397), so the sfdr testbench
+   holds the level at 1.0 us, where all four seeds pass (commit d86a2b0).

@@ -555,8 +555,8 @@ concerns the single-ended top level and is given in section 5.
        movement from phi_b's fall to the input switch's opening: 28.6 to
        48.6 mV on commit 70589ef. Fitted as a fixed kick, the input's slope
        and a term in the level, it leaves 0.3 mV peak to peak, so it does
-       not limit the SFDR. Differential HD2 is -108 dBc or lower at every
-       corner without mismatch.
+       not limit the SFDR. Differential HD2 is -106 dBc or lower at every
+       corner without mismatch (CI run on a clean clone of commit d86a2b0).
      - pd_sfdr, bp_lead and bp_return rows
    * - P2
      - The shared bias and clock generator were sized for one slice.
@@ -573,18 +573,25 @@ concerns the single-ended top level and is given in section 5.
      - The 70 dB target needs each slice's third harmonic at or below
        -71 dBc.
      - serious
-     - Each slice's HD3 is -70.0 and -70.3 dBc at ss_hot on the schematic
-       (commit 70589ef), so the difference gives 70.17 dB there, the target
-       met by 0.17 dB, and the 72 dB stretch row is missed at ss_hot. The
-       other corners give 72.3 to 85.3 dB.
+     - Each slice's HD3 is -70.37 and -70.22 dBc at ss_hot on the schematic,
+       so the difference gives 70.31 dB there, the target met by 0.31 dB,
+       and the 72 dB stretch row is missed at ss_hot. The other corners give
+       72.17 to 85.46 dB. Under mismatch at ss_hot two of four seeds miss
+       the target (69.53 and 68.95 dB), and so do three crossings (67.30 to
+       68.44 dB). CI run on a clean clone of commit d86a2b0 and make
+       pd-crossings on that commit; listed in signoff/pending.
      - pd_sfdr and pd_sfdr_stretch rows
    * - P4
      - The pseudo-differential rows alone nearly fill CI, and the planned
        fault could not be seen by a row.
      - serious
-     - A pd_sfdr run takes about 8.3 CPU-minutes and a pd_settle run about
-       4.2, so the mismatch row runs 4 seeds in place of 8, with that reason
-       in the row, and pd_power is read from the pd_sfdr run. The timing
+     - A pd_sfdr run took about 8.3 CPU-minutes and a pd_settle run about
+       4.2 with the level held at 1.4 us, and CI took 207.9 CPU-minutes
+       (commit 0edff78). The mismatch row runs 4 seeds in place of 8, with
+       that reason in the row, pd_power is read from the pd_sfdr run, and
+       the level is held at 1.0 us for sfdr and 0.9 us for settle (design
+       failures, note 6.5). CI on a clean clone of commit d86a2b0 took
+       184.6 CPU-minutes and 26 min 27 s on 8 cores. The timing
        rows come from a short transient of the phase generator and both
        bootstraps (about 17 s a corner). The fault pd_bottom_from_phi_hb
        feeds the bottom-plate delay's last stage from the slice's phi_hb

@@ -81,3 +81,68 @@ bias block's follower load in the core (xmdv) doubles the follower's current
 and gm and puts that pole back where one buffer has it (design failures,
 note 6.1). The clock generator's own phases drive only the slice buffers and
 the bottom-plate path.
+
+4 Crossings
+-----------
+
+``make pd-crossings`` runs the version's short testbenches at ff, 85 C and
+1.08 V and against the passives' corners, the sfdr testbench at ff, 85 C and
+1.08 V, with 0.12 V on each input at ss_hot and ff_hot, and with both inputs
+20 mV above vcm at ss_hot, one run each and outside CI
+(``crossings/pd_crossings.toml``). The results on commit d86a2b0 are given
+in the following table.
+
+=========  ==================  ===============  =========  ===============  ===================  =============
+bench      case                figure           value      limit            row                  status
+=========  ==================  ===============  =========  ===============  ===================  =============
+pd_timing  ff_hot_low          bp_lead_ps       110.9      at least 50 ps   bp_lead              met
+pd_timing  ff_hot_low          bp_return_ps     355.3      at least 50 ps   bp_return            met
+pd_loop    ff_hot_low          pd_pm_bias_deg   84.41      at least 55 deg  pd_pm_bias           met
+pd_loop    ff_hot_low          pd_pm_track_deg  62.54      at least 55 deg  pd_pm_track          met
+pd_loop    ff_hot_low          pd_pm_hold_deg   73.4       at least 55 deg  pd_pm_hold           met
+pd_noise   ff_hot_low          pd_snr_db        58.92      at least 57 dB   pd_snr               met
+pd_settle  ff_hot_low          error_pct        0.002022   at most 0.1 %    pd_settling          met
+pd_settle  ff_hot_low          feedthrough_pct  2.935e-05  at most 1 %      pd_hold_feedthrough  met
+pd_sfdr    ff_hot_low          sfdr_db          67.3       at least 60 dB   pd_sfdr              met
+pd_timing  ss_bcs_cold         bp_lead_ps       144.3      at least 50 ps   bp_lead              met
+pd_timing  ss_bcs_cold         bp_return_ps     554.9      at least 50 ps   bp_return            met
+pd_loop    ss_bcs_cold         pd_pm_bias_deg   92.03      at least 55 deg  pd_pm_bias           met
+pd_loop    ss_bcs_cold         pd_pm_track_deg  66.56      at least 55 deg  pd_pm_track          met
+pd_loop    ss_bcs_cold         pd_pm_hold_deg   76.89      at least 55 deg  pd_pm_hold           met
+pd_settle  ss_bcs_cold         error_pct        0.02009    at most 0.1 %    pd_settling          met
+pd_settle  ss_bcs_cold         feedthrough_pct  3.572e-06  at most 1 %      pd_hold_feedthrough  met
+pd_timing  ss_bcs_hot          bp_lead_ps       138.2      at least 50 ps   bp_lead              met
+pd_timing  ss_bcs_hot          bp_return_ps     571.8      at least 50 ps   bp_return            met
+pd_loop    ss_bcs_hot          pd_pm_bias_deg   85.42      at least 55 deg  pd_pm_bias           met
+pd_loop    ss_bcs_hot          pd_pm_track_deg  64.73      at least 55 deg  pd_pm_track          met
+pd_loop    ss_bcs_hot          pd_pm_hold_deg   75.3       at least 55 deg  pd_pm_hold           met
+pd_settle  ss_bcs_hot          error_pct        0.01817    at most 0.1 %    pd_settling          met
+pd_settle  ss_bcs_hot          feedthrough_pct  1.461e-05  at most 1 %      pd_hold_feedthrough  met
+pd_timing  ff_wcs_cold         bp_lead_ps       130.6      at least 50 ps   bp_lead              met
+pd_timing  ff_wcs_cold         bp_return_ps     227.6      at least 50 ps   bp_return            met
+pd_loop    ff_wcs_cold         pd_pm_bias_deg   87.93      at least 55 deg  pd_pm_bias           met
+pd_loop    ff_wcs_cold         pd_pm_track_deg  63.81      at least 55 deg  pd_pm_track          met
+pd_loop    ff_wcs_cold         pd_pm_hold_deg   75.34      at least 55 deg  pd_pm_hold           met
+pd_settle  ff_wcs_cold         error_pct        0.01048    at most 0.1 %    pd_settling          met
+pd_settle  ff_wcs_cold         feedthrough_pct  1.229e-05  at most 1 %      pd_hold_feedthrough  met
+pd_timing  ff_wcs_hot          bp_lead_ps       125.1      at least 50 ps   bp_lead              met
+pd_timing  ff_wcs_hot          bp_return_ps     248        at least 50 ps   bp_return            met
+pd_loop    ff_wcs_hot          pd_pm_bias_deg   88.56      at least 55 deg  pd_pm_bias           met
+pd_loop    ff_wcs_hot          pd_pm_track_deg  63.11      at least 55 deg  pd_pm_track          met
+pd_loop    ff_wcs_hot          pd_pm_hold_deg   74.88      at least 55 deg  pd_pm_hold           met
+pd_settle  ff_wcs_hot          error_pct        0.03106    at most 0.1 %    pd_settling          met
+pd_settle  ff_wcs_hot          feedthrough_pct  4.002e-05  at most 1 %      pd_hold_feedthrough  met
+pd_sfdr    ss_hot amp=0.12     sfdr_db          67.78      at least 60 dB   pd_sfdr              met
+pd_sfdr    ff_hot amp=0.12     sfdr_db          none       at least 60 dB   pd_sfdr              failed to run
+pd_sfdr    ss_hot offset=0.02  sfdr_db          72.47      at least 60 dB   pd_sfdr              met
+=========  ==================  ===============  =========  ===============  ===================  =============
+
+Every row is met at the crossings. The run at ff_hot with 0.12 V on each
+input is listed as failed, because it exited with status 1: signoff judged
+the pd_power row, which is stated at tt, at that corner (2.78 mW). It
+printed 68.44 dB of held SFDR, which meets the 60 dB row. The design
+target of 70 dB is missed at three crossings: 67.30 dB at ff, 85 C and
+1.08 V, 67.78 dB with 0.12 V on each input at ss_hot and 68.44 dB at ff_hot.
+Each is set by the slices' third harmonic (-67.2 to -68.8 dBc), as design
+review P3 expected. With both inputs 20 mV above vcm at ss_hot the held
+SFDR is 72.47 dB, and the held common mode moves from 0.621 to 0.641 V.

@@ -40,18 +40,17 @@ clk --------------------------->| cacfol_clockgen (drawn)  |                    
 The table gives the worst value of every row over its corners and seeds, from
 the CI run of `.ci/run` on a clean clone of commit 4efafe5 (2026-12-26), which
 ran `signoff run` on `signoff/cacfol.toml` and on the four drawn blocks'
-configurations. Later commits change documents, a plot title and the wording
-of `signoff/pending` only. Whole-circuit rows (function, sfdr, settle,
-trackbw, power, feedthrough, device voltages, model) simulate the
-finger-merged extraction of the drawn top cell ("layout" below). Block rows
-(loop, noise, bwratio, window) simulate the schematic of the buffer and bias
-with the extracted capacitance of their ports and the bootstrap's measured
-load as loads ("schematic"). Each drawn block's own rows simulate that block's
-extraction ("layout"). Corners are tt, ss_hot, ss_cold, ff_cold and ff_hot;
-the mismatch rows ran 8 fixed seeds at the corner named. The model_sfdr row
-compares the Python model, fitted to the extracted top cell at each corner,
-with the transistors at the same corner. `doc/datasheet.rst` gives every row
-at every corner with its margin.
+configurations. The CI run on commit d86a2b0 gave the same values.
+Whole-circuit rows (function, sfdr, settle, trackbw, power, feedthrough,
+device voltages, model) simulate the finger-merged extraction of the drawn top
+cell ("layout" below). Block rows (loop, noise, bwratio, window) simulate the
+schematic of the buffer and bias with the extracted capacitance of their ports
+and the bootstrap's measured load as loads ("schematic"). Each drawn block's
+own rows simulate that block's extraction ("layout"). Corners are tt, ss_hot,
+ss_cold, ff_cold and ff_hot; the mismatch rows ran 8 fixed seeds at the corner
+named. The model_sfdr row compares the Python model, fitted to the extracted
+top cell at each corner, with the transistors at the same corner.
+`doc/datasheet.rst` gives every row at every corner with its margin.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -161,13 +160,14 @@ also counts the project's layout rules):
     make test
 
 `.ci/run` installs what the tests use and runs `make test`. On a clean clone
-of commit 4efafe5 with an empty HOME it took 15 min 23 s on 8 cores and
-88.9 CPU-minutes (user 87.9 plus sys 1.0 of `time`), against a budget of
-200 CPU-minutes, because a later machine may have only 2 cores. The first
-CI run with the drawn top level (commit 61f071b) took 165.4 CPU-minutes on
-an earlier, slower machine, before the model, settle and power testbenches
-were shortened (measurement code document, section 3). The models
-configuration takes most of it, about 12 minutes of wall time on 8 cores.
+of commit d86a2b0 with an empty HOME it took 26 min 27 s on 8 cores and
+184.6 CPU-minutes (user 182.9 plus sys 1.7 of `time`), against a budget of
+200 CPU-minutes, because a later machine may have only 2 cores. The
+single-ended configurations alone took 88.9 CPU-minutes on commit 4efafe5,
+and the first CI run with the drawn top level (commit 61f071b) took
+165.4 CPU-minutes on an earlier, slower machine (measurement code document,
+section 3). The two models configurations run beside each other and take
+most of the time.
 
 Other targets are given in the following table.
 
@@ -178,10 +178,11 @@ Other targets are given in the following table.
 | `make rules` | counts LU.b and wide-metal spacing violations of the top cell, zero required (CI counts them as rows of `signoff/cacfol.toml`) |
 | `make layout-plot` | writes `doc/layout_top.png` and `doc/layout_core.png` |
 | `make crossings` | runs the crossing cases outside CI (about 32 CPU-minutes) |
+| `make pd-crossings` | runs the pseudo-differential version's crossing cases outside CI, at most three at once (`build/pd_crossings/table.rst`) |
 | `make window` | the buffer's headroom window at ff_hot and ss_cold |
 | `make review-runs` | sfdr over 8 seeds at ss_hot and at ff_hot with 1.08 V, settle over 8 seeds at ss_cold and ss_bcs_cold, sfdr at ff_wcs_hot with 1.32 and 1.08 V, noise at ss_bcs_hot and ff_hot_low, and held SFDR against the input level at ss_hot and ff_hot_low (`build/review/`, about 150 CPU-minutes) |
 | `make model-spectrum CORNER=ss_hot` | fits the model at one corner and writes its 4096-sample spectrum (`doc/model_spectrum_ss_hot.png`) |
-| `make datasheet-tables RUN_DIR=... RUN_NAME=...` | writes the datasheet's row tables and `doc/sfdr_corner.png` from a whole signoff run |
+| `make datasheet-tables RUN_DIR=... RUN_NAME=...` | writes the datasheet's row tables, `doc/sfdr_corner.png` and `doc/pd_spectrum_ss_hot.png` from a whole signoff run |
 | `make iin-corners` | input and substrate current at three swing points, with vcm, the output level, vhold - vin and offset, at the five corners (`build/datasheet/iin.txt`) |
 | `make boot-load` | what the drawn bootstrap draws from vout in track at the five corners, the value behind the block testbenches' 305 fF stand-in (`datasheet/bootload.toml`) |
 | `make offset-seeds` | held offset, output level and vhold - vin over 30 fixed mismatch seeds at tt, with mean and sigma (`build/datasheet/offset.txt`, about 60 CPU-minutes) |
@@ -202,7 +203,69 @@ use `datasheet/datasheet.toml`, which has no rows, so that one run is one
 simulation. SFDR against corner is plotted from the `spec/values.csv` of a
 signoff run with `python3 datasheet/sfdr_corner.py VALUES PNG`.
 
-## 5 Documents
+## 5 Pseudo-differential version
+
+cacfol_pd is two slices of the circuit above on one bias block and one phase
+generator, for a quantizer that reads vholdp - vholdn. Each input swings
+0.2 Vpp about vcm in antiphase (0.4 Vpp differential). Each slice samples on
+the bottom plate of its own hold capacitor: a bottom-plate switch returns the
+capacitor's second plate to vss, and its opening, which does not depend on
+the signal, is the sampling instant. The input switch opens a lead later.
+The version is built on schematic blocks; its core is not drawn yet.
+
+```
+                   +------------------ cacfol_pd_core ---------------------------+
+                   |                                                             |
+vinp --50R-->[ fvf p ]--voutp--[ switch p ]--vholdp--+------------------------------> quantizer
+                   |     ^           |gatep   [ hold_cap p ]                     |
+                   |     |           |               botp--[ bottom switch p ]   |
+iref -->[ bias, shared ]-vbn,vcn     |                          | phi_b phi_bb   |
+                   |     |           |               botn--[ bottom switch n ]   |
+                   |     v           |gaten   [ hold_cap n ]                     |
+vinn --50R-->[ fvf n ]--voutn--[ switch n ]--vholdn--+------------------------------> quantizer
+                   +-----|-----------|------------------------|------------------+
+                         |           |                        |
+              [ bootstrap p ]  [ bootstrap n ]                |
+                  ^ phi_tp..phi_hbp  ^ phi_tn..phi_hbn        |
+                  +---------+--------+------------------------+
+clk -------------->[ cacfol_pd_phases: clock generator, slice buffers, phi_b path ]
+```
+
+The table gives the worst value of every row of `signoff/cacfol_pd.toml`
+over its corners and seeds, from the CI run of `.ci/run` on a clean clone of
+commit d86a2b0 (2026-12-26). Every figure comes from the schematic.
+`doc/datasheet.rst`, section 10, gives every row at every corner.
+
+| row | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| SNDR of differential held samples, tt (pd_function_tt) | at least 50 dB | 73.84 dB | tt | schematic | met |
+| SFDR of differential held samples, 0.4 Vpp differential (pd_sfdr) | at least 60 dB | 70.31 dB | ss_hot | schematic | met |
+| pd_sfdr over 4 fixed seeds (pd_sfdr_mismatch) | at least 60 dB | 68.95 dB | ss_hot, seed 4 | schematic | met |
+| the same, stretch (pd_sfdr_stretch) | at least 72 dB | 70.31 dB | ss_hot | schematic | missed stretch |
+| SNR estimate, .noise and kT/C (pd_snr) | at least 57 dB | 59.15 dB | ff_hot | schematic | met |
+| SNR estimate, stretch (pd_snr_stretch) | at least 60 dB | 59.15 dB | ff_hot | schematic | missed stretch |
+| error after 0.2 V antiphase steps, end of track (pd_settling) | at most 0.1 % | 0.0218 % | ff_cold | schematic | met |
+| supply power, clock running (pd_power) | at most 2.6 mW | 2.346 mW | tt | schematic | met |
+| hold-mode feedthrough (pd_hold_feedthrough) | at most 1 % | 0.00006 % | ff_hot | schematic | met |
+| bootstrap and switch drain-source voltage (pd_boot_vds) | at most 1.5 V | 1.476 V | ff_cold | schematic | met |
+| bootstrap and switch gate voltage (pd_boot_vgs) | at most 1.65 V | 1.472 V | ff_cold | schematic | met |
+| bias reference loop phase margin (pd_pm_bias) | at least 55 deg | 84.31 deg | ff_hot | schematic | met |
+| FVF loop phase margin in track (pd_pm_track) | at least 55 deg | 62.38 deg | ff_hot | schematic | met |
+| FVF loop phase margin in hold (pd_pm_hold) | at least 55 deg | 73.48 deg | ff_hot | schematic | met |
+| bottom switch ahead of the input switch (bp_lead) | at least 50 ps | 95.77 ps | ff_hot | schematic | met |
+| bottom switch closing after the input switch (bp_return) | at least 50 ps | 230.0 ps | ff_cold | schematic | met |
+| slice gap, track phase off to hold phase on (pd_gap_track_hold) | at least 150 ps | 282.2 ps | ff_cold | schematic | met |
+| slice gap, hold phase off to track phase on (pd_gap_hold_track) | at least 90 ps | 94.33 ps | ff_cold | schematic | met |
+
+The configuration ends in SIGNOFF PASS. Its planted fault, the bottom-plate
+phase taken from the slice's hold phase in place of the delayed track phase,
+fails bp_lead at every corner. The design target of 70 dB of held SFDR is
+missed on two of the four seeds and at three crossings of `make
+pd-crossings` (67.30 to 68.44 dB), and stands in `signoff/pending`. The
+single-ended figures of that CI run equal those of the run on commit
+4efafe5.
+
+## 6 Documents
 
 - `doc/datasheet.rst`: the datasheet, with every figure's run and source.
 - `doc/model.rst`: the Python model of errors and noise, its fit and its limits.
@@ -213,3 +276,4 @@ signoff run with `python3 datasheet/sfdr_corner.py VALUES PNG`.
 - `doc/crossings.rst`: the runs at the crossings of supply, temperature and passives.
 - `doc/measurement.rst`: definitions of the measured figures and the testbench drive.
 - `doc/design_failures.rst`: each design failure met, with its cause and fix.
+- `doc/pseudo_differential.rst`: the pseudo-differential version, its phases and shared blocks.
