@@ -17,7 +17,8 @@ cacfol bootstrap bench
 .param vtop   = 0.42
 .param swing  = 0
 
-* the supply ramps as in the sfdr bench, so that the bootstrap sees its worst start
+* the supply ramps with the clock running, as in the sfdr bench; a clock started
+* on a circuit already powered is not simulated (design review, finding 28)
 vdd     vdd  0    pwl(0 0 {ramp} {vdd})
 vss     vss  0    0
 

@@ -9,7 +9,9 @@ cacfol_pd sfdr bench
 * Stimulus
 * ----------------------------------------------------------------------------
 
-* the supply and reference ramp together so that the bootstraps see their worst start
+* the supply and reference ramp together with the clock running, as at power-up;
+* a clock started on a circuit already powered stresses the bootstraps more
+* (design review, finding 28) and is not simulated here
 .param ramp       = 50n
 
 * 0.1 us later than the single-ended testbench, because one mismatch seed at

@@ -10,7 +10,9 @@ cacfol sfdr bench
 * Stimulus
 * ----------------------------------------------------------------------------
 
-* the supply and reference ramp together so that the bootstrap sees its worst start
+* the supply and reference ramp together with the clock running, as at power-up;
+* a clock started on a circuit already powered stresses the bootstrap more
+* (design review, finding 28) and is not simulated here
 .param ramp       = 50n
 .param hold_at    = 0.9u
 .param clock_stop = 1

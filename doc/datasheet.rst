@@ -70,7 +70,14 @@ Reference current   50 uA
 Source              50 ohm
 Input range         vcm - 0.1 V to vcm + 0.1 V (0.2 Vpp)
 Load on vhold       cap_cmim of 8.2 by 8.2 um (the quantizer input)
+Start               supply and reference ramped in 50 ns with the clock running
 ==================  ==============================================
+
+Every testbench starts so. A clock started on a circuit already powered
+was run outside CI, at ff_hot for 300 ns from the operating point (the sfdr
+deck of the CI run on commit 91d8379, extracted layout of the top cell). The charge pump's devices xmba and xmbb
+then saw 1.548 V, within the 1.65 V of the boot_vgs row, against 1.432 V
+with the ramp (design review, finding 28).
 
 The input level vcm follows process and temperature, and a driver must
 follow it. The held output level follows vcm, so the quantizer sees the input
@@ -337,6 +344,13 @@ about vcm in antiphase (0.4 Vpp differential) and the quantizer's
 cap_cmim of 8.2 by 8.2 um on each held output. The sampling instant is the
 fall of the bottom switches' phase, a delay after the clock's fall, and the
 held samples are read 0.5 ns before the slices' track phase begins.
+
+Start the clock together with the supply. A clock started on a circuit
+already powered took each bootstrap's charge pump (xmba and xmbb) to
+1.714 V at ff_hot, above the 1.65 V of the pd_boot_vgs row, and to 1.495 V
+at tt (the pd_sfdr deck of the CI run on commit 91d8379, started from the
+operating point, 300 ns, outside CI, schematic). No row covers that start
+yet, and it stands in ``signoff/pending`` (design review, finding 28).
 
 10.3 Performance
 ~~~~~~~~~~~~~~~~

@@ -528,3 +528,20 @@ its fix. All runs were schematic simulations in ngspice.
    84.3 deg at ff_hot and more elsewhere. One mismatch seed at ss_hot then
    still drifted by 0.14 mV in CI (commit 1354397), so the sfdr testbench
    holds the level at 1.0 us, where all four seeds pass (commit d86a2b0).
+
+6.6 Charge pump overstress when the clock starts on a powered circuit
+   The pd_sfdr deck of the CI run on commit 91d8379, started from the
+   operating point with vdd and iref at their final values in place of the
+   supply ramp, gave boot_vgs_max_v of 1.714 V at ff_hot, against 1.65 V
+   allowed and 1.451 V with the ramp. The run of 300 ns that printed each
+   device's largest voltage put it on xmba and xmbb 0.44 ns after the clock
+   starts, between boostb at 2.43 V and boost at 0.72 V; after 100 ns it is
+   at most 1.333 V. At the operating point the clock is still, and both
+   boost nodes sit at 1.32 V, the supply. The first edges pull boost below
+   vdd through xcba and lift boostb through xcbb, before xmba and xmbb can
+   restore either node. With the ramp both nodes rise with the supply and
+   the clock, and never start so far apart. The single-ended circuit's
+   extracted top cell, started the same way, gives 1.548 V at ff_hot,
+   within the limit; why the pseudo-differential slices reach 1.714 V was
+   not traced. Not mended yet: a fix changes the drawn bootstrap, which the
+   single-ended circuit shares (design review, finding 28).

@@ -638,8 +638,9 @@ following table, each shown by a run.
      - serious
      - The testbenches held the level at 1.4 us at first, which took CI
        past 200 CPU-minutes. The larger follower load lets vbn settle, and
-       the level is held at 0.9 us as in the single-ended testbenches
-       (design failures, note 6.5).
+       the level is held at 0.9 us in the settle testbench, as in the
+       single-ended testbenches, and at 1.0 us in the sfdr testbench, where
+       one mismatch seed drifted at 0.9 us (design failures, note 6.5).
      - the level check of every whole-circuit testbench
    * - 26
      - phi_bb rises about 30 ps after phi_b falls, so the dummies' charge
@@ -656,3 +657,36 @@ following table, each shown by a run.
      - The row is stated at tt, as the single-ended one, where it is met.
        The datasheet gives the power at every corner.
      - pd_power row
+   * - 28
+     - A clock started on a circuit already powered overstresses the
+       bootstraps' charge pump. The pd_sfdr deck of the CI run on commit
+       91d8379 at ff_hot, changed to start from the operating point with
+       vdd and iref at their final values and run for 300 ns outside CI,
+       gives 1.714 V between boostb (2.43 V) and boost (0.72 V) on xmba and
+       xmbb 0.44 ns after the clock starts, against the 1.65 V that the
+       pd_boot_vgs row holds; 1.495 V at tt. The single-ended sfdr deck of
+       the same run, on the extracted top cell, started so at ff_hot,
+       gives 1.548 V, against 1.432 V
+       with the supply ramp. At ff_cold that operating point did not
+       converge. Every testbench ramps the supply with the clock running,
+       so no row has seen this start.
+     - serious
+     - Not mended. From the operating point both boost nodes sit at vdd,
+       and the first edges pull one below vdd and lift the other to 2.43 V
+       before xmba and xmbb restore them (design failures, note
+       6.6). It stands in signoff/pending as pd_clock_start_stress.
+     - none yet
+   * - 29
+     - On the machine of this run, CI on a clean clone of commit 91d8379
+       took 35 min 7 s and 246.5 CPU-minutes, against 26 min 27 s and
+       184.6 CPU-minutes for commit d86a2b0 on the machine before, with
+       the same figures. One pd_sfdr run at ss_hot took 501 s of CPU on
+       this machine with seven other runs beside it on 8 cores, against
+       the 7 to 8 CPU-minutes that the pd_sfdr_mismatch row's reason gives
+       for the machine before.
+     - serious
+     - Not mended. The savings tried on the pd_sfdr testbench (measurement
+       code document, section 5) either moved the held SFDR by more than
+       0.3 dB or changed what the row measures. It stands in
+       signoff/pending as ci_time_budget.
+     - the CI time in the README

@@ -279,7 +279,8 @@ The pseudo-differential testbenches drive each input of cacfol_pd from its
 own 50 ohm source at the level of vcm (``benches/pd_drive.inc``), with the
 supply, reference, clock and level hold of the single-ended drive. Each held
 output carries the quantizer's cap_cmim of 8.2 by 8.2 um. The level is held
-at 0.9 us, and the same level check runs before the hold.
+at 0.9 us in the settle testbench and at 1.0 us in the sfdr testbench
+(design failures, note 6.5), and the same level check runs before the hold.
 
 The sfdr testbench drives 0.1 V on each input in antiphase at 36.875 MHz,
 which is 0.4 Vpp differential, and reads the held samples of vholdp - vholdn
@@ -309,3 +310,33 @@ switch's gate falling through its source plus that threshold, and bp_return
 the time from there to phi_b's rise through vdd/2, each the worse slice. A
 crossing that is not found stops the testbench before any figure is
 printed.
+
+On the machine of the CI run on commit 91d8379, CI took 246.5 CPU-minutes,
+and the pd_sfdr testbench's nine runs are the largest part. The savings in
+the following table were tried on it, each one run of the deck that CI wrote
+at that corner, changed as named, with ngspice on one thread and eight runs
+beside each other on 8 cores. CPU s is user plus sys of the ngspice run.
+None was adopted. Looser tolerances moved the held SFDR by more than the
+0.3 dB allowed for a saving (section 3). A record of 64 samples needs a tone
+of 29 periods in 64 samples, 36.25 MHz, so it measures at another frequency
+than the single-ended testbench, with whose spectrum the datasheet compares
+it. A start from the operating point with the supply at its final value
+changes the start that the device-voltage rows see, and showed the clock-start
+stress of design review finding 28 (boot_vgs_max_v 1.714 V at ff_hot, with the
+level held at 0.5 us). In a first trial at ss_hot, with ngspice on two
+threads, a maximum step of 30 ps saved 4 % of the CPU time, 40 ps with the
+KLU solver 7 %, and the KLU solver alone cost 8 % more; it was not repeated.
+
+=========================  ========  =========  =========  =======
+Setting                    Corner    sfdr_db    sndr_db    CPU s
+=========================  ========  =========  =========  =======
+as in CI                   ss_hot    70.307     70.136     501.3
+as in CI                   ff_hot    72.172     72.106     551.3
+reltol 3e-4                ss_hot    70.426     70.284     418.7
+reltol 3e-4                ff_hot    72.492     72.361     462.2
+reltol 1e-3                ss_hot    70.827     70.623     329.9
+reltol 1e-3                ff_hot    72.038     71.967     364.9
+64 samples, 36.25 MHz      ss_hot    70.515     70.368     389.0
+64 samples, 36.25 MHz      ff_hot    72.426     72.363     394.5
+=========================  ========  =========  =========  =======
+

@@ -159,11 +159,14 @@ also counts the project's layout rules):
 
     make test
 
-`.ci/run` installs what the tests use and runs `make test`. On a clean clone
-of commit d86a2b0 with an empty HOME it took 26 min 27 s on 8 cores and
-184.6 CPU-minutes (user 182.9 plus sys 1.7 of `time`), against a budget of
-200 CPU-minutes, because a later machine may have only 2 cores. The
-single-ended configurations alone took 88.9 CPU-minutes on commit 4efafe5,
+`.ci/run` installs what the tests use and runs `make test`. The budget is
+200 CPU-minutes (user plus sys of `time`), because a later machine may have
+only 2 cores. On a clean clone of commit 91d8379 with an empty HOME it took
+35 min 7 s on 8 cores and 246.5 CPU-minutes (user 244.4 plus sys 2.2), over
+that budget, on a slower machine than the run before: on a clean clone of
+commit d86a2b0, with the same circuits, testbenches and figures, it took
+26 min 27 s and 184.6 CPU-minutes (user 182.9 plus sys 1.7). The overrun
+stands in `signoff/pending` (ci_time_budget). The single-ended configurations alone took 88.9 CPU-minutes on commit 4efafe5,
 and the first CI run with the drawn top level (commit 61f071b) took
 165.4 CPU-minutes on an earlier, slower machine (measurement code document,
 section 3). The two models configurations run beside each other and take
@@ -263,7 +266,10 @@ fails bp_lead at every corner. The design target of 70 dB of held SFDR is
 missed on two of the four seeds and at three crossings of `make
 pd-crossings` (67.30 to 68.44 dB), and stands in `signoff/pending`. The
 single-ended figures of that CI run equal those of the run on commit
-4efafe5.
+4efafe5. A clock started on a circuit already powered, run once outside
+CI from the operating point, takes each bootstrap's charge pump to 1.714 V
+at ff_hot, above the 1.65 V of pd_boot_vgs; no row covers that start yet
+(design review, finding 28, and `signoff/pending`).
 
 ## 6 Documents
 
