@@ -678,7 +678,8 @@ following table, each shown by a run.
      - none yet
    * - 29
      - On the machine of this run, CI on a clean clone of commit 91d8379
-       took 35 min 7 s and 246.5 CPU-minutes, against 26 min 27 s and
+       took 35 min 7 s and 246.5 CPU-minutes (35 min 31 s and 247.1 on
+       commit d4f9551), against 26 min 27 s and
        184.6 CPU-minutes for commit d86a2b0 on the machine before, with
        the same figures. One pd_sfdr run at ss_hot took 501 s of CPU on
        this machine with seven other runs beside it on 8 cores, against

@@ -161,11 +161,13 @@ also counts the project's layout rules):
 
 `.ci/run` installs what the tests use and runs `make test`. The budget is
 200 CPU-minutes (user plus sys of `time`), because a later machine may have
-only 2 cores. On a clean clone of commit 91d8379 with an empty HOME it took
-35 min 7 s on 8 cores and 246.5 CPU-minutes (user 244.4 plus sys 2.2), over
-that budget, on a slower machine than the run before: on a clean clone of
-commit d86a2b0, with the same circuits, testbenches and figures, it took
-26 min 27 s and 184.6 CPU-minutes (user 182.9 plus sys 1.7). The overrun
+only 2 cores. On a clean clone of commit d4f9551 with an empty HOME it took
+35 min 31 s on 8 cores and 247.1 CPU-minutes (user 244.8 plus sys 2.3), over
+that budget, and 246.5 CPU-minutes on commit 91d8379, on a slower machine
+than the run before: on a clean clone of commit d86a2b0, with the same
+circuits, testbenches and figures, it took 26 min 27 s and 184.6
+CPU-minutes (user 182.9 plus sys 1.7). Later commits change documents
+only. The overrun
 stands in `signoff/pending` (ci_time_budget). The single-ended configurations alone took 88.9 CPU-minutes on commit 4efafe5,
 and the first CI run with the drawn top level (commit 61f071b) took
 165.4 CPU-minutes on an earlier, slower machine (measurement code document,
