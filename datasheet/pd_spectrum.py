@@ -13,18 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.cli import MeasureError  # noqa: E402
-from measure.held import read_held, read_record  # noqa: E402
+from measure.held import last_held  # noqa: E402
 from measure.sfdr import bin_power, spectrum_figures  # noqa: E402
-
-
-# last SAMPLES held samples of a record, with the sample rate
-def held_record(path, samples, threshold, before):
-    time, signal, clock, _ = read_record(path)
-    edges, held = read_held(time, signal, clock, threshold, before)
-    if held.size < samples:
-        raise MeasureError(f"{path}: only {held.size} held samples, fewer than {samples}")
-    edges = edges[-samples:]
-    return held[-samples:], 1 / np.mean(np.diff(edges))
 
 
 # every bin in dB against the fundamental
@@ -73,7 +63,11 @@ def main(arguments):
         traces = []
         for label, path, threshold in (("single-ended", options.single, options.single_threshold),
                                        ("pseudo-differential", options.pd, options.pd_threshold)):
-            held, rate = held_record(path, options.samples, threshold, options.before)
+            try:
+                _, _, held, _, period = last_held(path, options.samples, threshold, options.before)
+            except MeasureError as error:
+                raise MeasureError(f"{path}: {error}") from None
+            rate = 1 / period
             figures = spectrum_figures(held, options.cycles, 1.0)
             print(f"{label}: sfdr_db = {figures['sfdr_db']:.2f}, hd2_dbc = {figures['hd2_dbc']:.2f}, "
                   f"hd3_dbc = {figures['hd3_dbc']:.2f}")

@@ -29,3 +29,19 @@ def read_record(path):
         positive, negative, clock = vectors
         return time, positive - negative, clock, (positive, negative)
     raise MeasureError(f"{resolve(path)}: {len(vectors)} vectors, 2 or 3 expected")
+
+
+# The last SAMPLES held samples of a record, with their edges, the record's
+# pair (or None) and the mean clock period. The record is coherent only if the
+# clock is regular over those samples.
+def last_held(path, samples, threshold, before):
+    time, signal, clock, pair = read_record(path)
+    edges, held = read_held(time, signal, clock, threshold, before)
+    if held.size < samples:
+        raise MeasureError(f"only {held.size} held samples, fewer than {samples}")
+    edges = edges[-samples:]
+    periods = np.diff(edges)
+    period = np.mean(periods)
+    if np.max(np.abs(periods - period)) > 0.01 * period:
+        raise MeasureError("clock period varies by more than 1% over the record")
+    return time, edges, held[-samples:], pair, period

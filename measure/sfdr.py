@@ -5,7 +5,7 @@
 import numpy as np
 
 from measure.cli import MeasureError, Parser, clock_threshold, run
-from measure.held import read_held, read_record
+from measure.held import last_held
 from measure.waveform import resolve
 
 
@@ -114,18 +114,8 @@ def measure(arguments):
     threshold = clock_threshold(options.threshold)
 
     # held samples, of the difference for a pseudo-differential record
-    time, vhold, phi_t, pair = read_record(options.file)
-    edges, held = read_held(time, vhold, phi_t, threshold, options.before)
-    if held.size < options.samples:
-        raise MeasureError(f"only {held.size} held samples, fewer than {options.samples}")
-    edges = edges[-options.samples:]
-    held = held[-options.samples:]
-
-    # The record is coherent only if the clock is regular over it.
-    periods = np.diff(edges)
-    period = np.mean(periods)
-    if np.max(np.abs(periods - period)) > 0.01 * period:
-        raise MeasureError("clock period varies by more than 1% over the record")
+    time, edges, held, pair, period = last_held(options.file, options.samples, threshold,
+                                                options.before)
 
     figures = spectrum_figures(held, options.cycles, options.amplitude)
     if pair is not None:
