@@ -76,10 +76,11 @@ switch just after the main switches.
 ---------------
 
 The bias block's vbn carries both buffers' sink gates and bypass
-capacitors, which halved the reference loop's second pole. A copy of the
-bias block's follower load in the core (xmdv) doubles the follower's current
-and gm and puts that pole back where one buffer has it (design failures,
-note 6.1). The clock generator's own phases drive only the slice buffers and
+capacitors, which halved the reference loop's second pole. A follower load
+in the core (xmdv), four times the bias block's own, raises the follower's
+current and gm fivefold, puts that pole above where one buffer has it and
+lets vbn settle from the start-up within 0.9 us (design failures, notes 6.1
+and 6.5). The clock generator's own phases drive only the slice buffers and
 the bottom-plate path.
 
 4 Crossings
