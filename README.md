@@ -161,9 +161,10 @@ also counts the project's layout rules):
 
 `.ci/run` installs what the tests use and runs `make test`. The budget is
 200 CPU-minutes (user plus sys of `time`), because a later machine may have
-only 2 cores. On a clean clone of commit d4f9551 with an empty HOME it took
-35 min 31 s on 8 cores and 247.1 CPU-minutes (user 244.8 plus sys 2.3), over
-that budget, and 246.5 CPU-minutes on commit 91d8379, on a slower machine
+only 2 cores. On a clean clone of commit 7b3af24 with an empty HOME it took
+33 min 26 s on 8 cores and 236.3 CPU-minutes (user 234.2 plus sys 2.1), over
+that budget, and 247.1 and 246.5 CPU-minutes on commits d4f9551 and 91d8379,
+on a slower machine
 than the run before: on a clean clone of commit d86a2b0, with the same
 circuits, testbenches and figures, it took 26 min 27 s and 184.6
 CPU-minutes (user 182.9 plus sys 1.7). Later commits change documents
