@@ -20,7 +20,11 @@ Every figure below names the run that made it and whether it comes from the
 extracted layout, the schematic or the model. "Extracted layout" means a run
 of the whole track-and-hold simulated from the finger-merged extraction of the
 drawn top cell, which holds the drawn core (bias, buffer, switch and hold
-capacitor), bootstrap and clock generator. "Extracted core" marks figures of
+capacitor), bootstrap and clock generator. The figures hold for that
+finger-merged form. An extraction simulated with each finger as its own
+device is a different model of the same layout, because the kit's model
+scales a multi-finger device's outer fringe capacitance by 1/ng, and it fails
+the settling row at ss_hot. "Extracted core" marks figures of
 earlier runs, in which the bootstrap and clock generator were still
 schematics. "Schematic" means a block testbench of the bias, buffer and switch
 schematics loaded with the extracted capacitance of the core's nets and with
@@ -51,7 +55,8 @@ vin    input      signal, from a 50 ohm source at the level vcm
 vhold  output     held sample, read before the next track phase begins
 clk    input      80 MHz clock, high for track, sampling on the falling edge
 iref   input      50 uA reference current, drawn from vdd
-vcm    output     input level for the driver, from the bias replica
+vcm    output     input level for the driver, from the bias replica, to be
+                  taken through a low-pass filter of 1 ms or more
 =====  =========  ===========================================================
 
 3 Operating conditions
@@ -69,6 +74,7 @@ Clock               80 MHz, 50 % duty, 50 ps edges, from 50 ohm
 Reference current   50 uA
 Source              50 ohm
 Input range         vcm - 0.1 V to vcm + 0.1 V (0.2 Vpp)
+Input level         vcm through a low-pass filter of 1 ms or more
 Load on vhold       cap_cmim of 8.2 by 8.2 um (the quantizer input)
 Start               supply and reference ramped in 50 ns with the clock running
 ==================  ==============================================
@@ -80,7 +86,11 @@ then saw 1.548 V, within the 1.65 V of the boot_vgs row, against 1.432 V
 with the ramp (design review, finding 28).
 
 The input level vcm follows process and temperature, and a driver must
-follow it. The held output level follows vcm, so the quantizer sees the input
+follow it. The driver must take its level from vcm through a low-pass filter
+of 1 ms or more (for example 1 Mohm and 1 nF), because vcm carries the bias
+block's noise and a ripple of the signal and the clock. With a level that
+follows vcm through 1 us the SNR estimate fails its limit at the hot corners.
+The held output level follows vcm, so the quantizer sees the input
 shifted up by vhold - vin. Both are given at the five corners in the
 following table, from the offset testbench with the input held at vcm
 (``make iin-corners``, one run a corner, extracted layout of commit 898feac,
@@ -145,6 +155,10 @@ at most -70 dBc, because M1 has too little drain-source voltage at the bottom
 of the swing. The held SFDR, which is the figure that matters to the
 quantizer, meets 60 dB at every corner and at that crossing. The stretch rows
 for SFDR (66 dB) and bandwidth extension (1.4) are missed.
+
+The settling rows are for steps that arrive 3.25 ns into hold. A step that
+arrives as clk rises has less time to settle, and at ss_hot it meets the
+0.1 % limit with almost no margin.
 
 Hold-mode feedthrough is vhold's movement from 1 ns after the switch opens
 to the read, over vout's movement in the same time, taken from the 0.2 V

@@ -340,7 +340,7 @@ table, each shown by a run.
 -------------------------------------------------------
 
 The landed project was read as netlists, testbenches, layout scripts and
-waveforms, and its CI was run on a clean clone. The findings R17 to R25 and
+waveforms, and its CI was run on a clean clone. The findings R17 to R26 and
 the plan finding P5, with their outcome, are given in the following table.
 
 .. list-table::
@@ -460,6 +460,13 @@ the plan finding P5, with their outcome, are given in the following table.
        other command, ``make test``, ran so in the CI run on the same
        commit.
      - pytest (tests/test_rules.py)
+   * - R26
+     - The datasheet left out three conditions of its figures: the driver's
+       level filtered from vcm, steps 3.25 ns into hold, and the
+       finger-merged extraction.
+     - serious
+     - Stated in the datasheet, sections 1, 3 and 4.
+     - none
    * - P5
      - Listing the top cell would hide cacfol_core from testbenches that
        instantiate it alone, and the flat extraction renames inner nets.
