@@ -40,7 +40,7 @@ clk --------------------------->| cacfol_clockgen (drawn)  |                    
 The table gives the worst value of every row over its corners and seeds, from
 the CI run of `.ci/run` on a clean clone of commit 4efafe5 (2026-12-26), which
 ran `signoff run` on `signoff/cacfol.toml` and on the four drawn blocks'
-configurations. The CI run on commit d86a2b0 gave the same values.
+configurations. The CI runs on commits d86a2b0 and 3a4ad5a gave the same values.
 Whole-circuit rows (function, sfdr, settle, trackbw, power, feedthrough,
 device voltages, model) simulate the finger-merged extraction of the drawn top
 cell ("layout" below). Block rows (loop, noise, bwratio, window) simulate the
@@ -161,19 +161,19 @@ also counts the project's layout rules):
 
 `.ci/run` installs what the tests use and runs `make test`. The budget is
 200 CPU-minutes (user plus sys of `time`), because a later machine may have
-only 2 cores. On a clean clone of commit 7b3af24 with an empty HOME it took
-33 min 26 s on 8 cores and 236.3 CPU-minutes (user 234.2 plus sys 2.1), over
-that budget, and 247.1 and 246.5 CPU-minutes on commits d4f9551 and 91d8379,
-on a slower machine
-than the run before: on a clean clone of commit d86a2b0, with the same
-circuits, testbenches and figures, it took 26 min 27 s and 184.6
-CPU-minutes (user 182.9 plus sys 1.7). Later commits change documents
-only. The overrun
-stands in `signoff/pending` (ci_time_budget). The single-ended configurations alone took 88.9 CPU-minutes on commit 4efafe5,
-and the first CI run with the drawn top level (commit 61f071b) took
-165.4 CPU-minutes on an earlier, slower machine (measurement code document,
-section 3). The two models configurations run beside each other and take
-most of the time.
+only 2 cores. CI is over that budget, and the overrun stands in
+`signoff/pending` (ci_time_budget). On a clean clone of commit 3a4ad5a with
+an empty HOME (2026-12-27) it took 48 min 23 s on 8 cores and 341.1
+CPU-minutes (user 338.1 plus sys 3.0). On the same machine the clean clone of
+the commit before, 30a93a8, exited 2 after 52 min 34 s, because signoff
+stopped eight of the nine pd_sfdr runs at its default time-out of 30
+minutes; commit 3a4ad5a gives that testbench 60 minutes. One pd_sfdr run
+took about 14 CPU-minutes there (five at tt side by side took 71.2), against
+7 to 8.4 on the machines before, where the same tree took 236.3
+CPU-minutes and 33 min 26 s (commit 7b3af24) and 184.6 CPU-minutes and
+26 min 27 s (commit d86a2b0), with the same figures. The single-ended
+configurations alone took 88.9 CPU-minutes on commit 4efafe5. The two models
+configurations run beside each other and take most of the time.
 
 Other targets are given in the following table.
 
