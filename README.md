@@ -168,7 +168,7 @@ CPU-minutes (user 338.1 plus sys 3.0). On the same machine the clean clone of
 the commit before, 30a93a8, exited 2 after 52 min 34 s, because signoff
 stopped eight of the nine pd_sfdr runs at its default time-out of 30
 minutes; commit 3a4ad5a gives that testbench 60 minutes. One pd_sfdr run
-took about 14 CPU-minutes there (five at tt side by side took 71.2), against
+took about 14 CPU-minutes there (five at tt side by side took 71.8, user plus sys), against
 7 to 8.4 on the machines before, where the same tree took 236.3
 CPU-minutes and 33 min 26 s (commit 7b3af24) and 184.6 CPU-minutes and
 26 min 27 s (commit d86a2b0), with the same figures. The single-ended
